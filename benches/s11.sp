@@ -1,20 +1,23 @@
-* s11 of the rf port, 5.0 to 6.5 GHz
-.include ../cells/input_stage.spice
+* s11 of the rf port, 5.0 to 6.5 GHz, LO ports terminated and still
+.include chain.inc
 .param vdd=3.3
 
+vdd vdd 0 {vdd}
+xdut vdd 0 rf lop lon if_out comet_mixer
+
+* PORTS
 vsrc src 0 dc 0 ac 1
 rsrc src rf 50
-xdut rf a b vcb 0 input_stage
-* Stand-ins for the quad emitters and the bias until the chain is wired
-vcb vcb 0 {1.594 + 0}
-va a 0 {vdd - 2.0}
-vb b 0 {vdd - 2.0}
+rlop lop 0 50
+rlon lon 0 50
+rload if_out 0 1k
+cload if_out 0 2p
 
 .control
 set num_threads=1
 ac lin 31 5e9 6.5e9
-let zin = 50*v(rf)/(v(src)-v(rf))
-let s11 = db(abs((zin-50)/(zin+50)))
+let zin = 50*v(rf)/(v(src) - v(rf))
+let s11 = db(abs((zin - 50)/(zin + 50)))
 let s11_max_db = vecmax(s11)
 print s11_max_db
 .endc

@@ -1,0 +1,34 @@
+* LO-to-RF isolation at 5.7 GHz, LO -12 dBm a side, RF port terminated in 50 ohm
+.include chain.inc
+.param vdd=3.3
+.param plo=-12
+.param alo={sqrt(8*50*1e-3*10**(plo/10))}
+
+vdd vdd 0 {vdd}
+xdut vdd 0 rf lop lon if_out comet_mixer
+
+* PORTS
+rrf rf 0 50
+vlop lops 0 dc 0 sin(0 {alo} 5.7g)
+rlop lops lop 50
+vlon lons 0 dc 0 sin(0 {-alo} 5.7g)
+rlon lons lon 50
+rload if_out 0 1k
+cload if_out 0 2p
+
+* 57 LO cycles after 10 ns of settling
+.tran 1p 20n 10n 2p
+.save v(rf)
+
+.control
+set num_threads=1
+run
+linearize v(rf)
+let t = time
+let lo_i = 2*mean(v(rf)*cos(2*pi*5.7e9*t))
+let lo_q = 2*mean(v(rf)*sin(2*pi*5.7e9*t))
+let p_rf_dbm = 10*log10((lo_i^2 + lo_q^2)/(2*50)/1e-3)
+let lo_rf_db = -9 - p_rf_dbm
+print p_rf_dbm lo_rf_db
+.endc
+.end

@@ -1,0 +1,69 @@
+* peak collector-emitter voltage of every npn13G2, LO on, RF -16 dBm
+.include chain.inc
+.param vdd=3.6
+.param prf=-16 plo=-12
+.param arf={sqrt(8*50*1e-3*10**(prf/10))}
+.param alo={sqrt(8*50*1e-3*10**(plo/10))}
+
+vdd vdd 0 {vdd}
+xdut vdd 0 rf lop lon if_out comet_mixer
+
+* PORTS
+vrf rfs 0 dc 0 sin(0 {arf} 5.8g)
+rrf rfs rf 50
+vlop lops 0 dc 0 sin(0 {alo} 5.7g)
+rlop lops lop 50
+vlon lons 0 dc 0 sin(0 {-alo} 5.7g)
+rlon lons lon 50
+rload if_out 0 1k
+cload if_out 0 2p
+
+* One IF period after 30 ns of settling
+.tran 1p 40n 30n 2p
+.save all
+.save @q.xdut.xcore.xquad.xq1.qnpn13g2[ic] @q.xdut.xcore.xquad.xq2.qnpn13g2[ic]
+.save @q.xdut.xcore.xquad.xq3.qnpn13g2[ic] @q.xdut.xcore.xquad.xq4.qnpn13g2[ic]
+
+.control
+set num_threads=1
+run
+let vce = vector(18)
+
+* INPUT STAGE
+let vce[0] = vecmax(v(xdut.xcore.a)-v(xdut.xcore.xinput.q5e))
+let vce[1] = vecmax(v(xdut.xcore.xinput.q6c)-v(xdut.xcore.xinput.q6e))
+let vce[2] = vecmax(v(xdut.xcore.b)-v(xdut.xcore.xinput.q7e))
+
+* QUAD
+let vce[3] = vecmax(v(xdut.ifp)-v(xdut.xcore.a))
+let vce[4] = vecmax(v(xdut.ifn)-v(xdut.xcore.a))
+let vce[5] = vecmax(v(xdut.ifn)-v(xdut.xcore.b))
+let vce[6] = vecmax(v(xdut.ifp)-v(xdut.xcore.b))
+
+* LO BUFFER
+let vce[7] = vecmax(v(xdut.xlo.lon_c)-v(xdut.xlo.tail))
+let vce[8] = vecmax(v(xdut.xlo.lop_c)-v(xdut.xlo.tail))
+
+* BIAS
+let vce[9] = vecmax(v(xdut.xbias.core_base))
+let vce[10] = vecmax(v(xdut.xbias.core_collector)-v(xdut.xbias.core_emitter))
+let vce[11] = vecmax(v(xdut.xbias.stack_base))
+let vce[12] = vecmax(v(xdut.xbias.ctat_collector))
+let vce[13] = vecmax(v(xdut.vcb)-v(xdut.xbias.cb_emitter))
+let vce[14] = vecmax(v(xdut.xbias.cb_diode)-v(xdut.xbias.cb_low))
+let vce[15] = vecmax(v(xdut.xbias.qb_mid)-v(xdut.xbias.qb_low))
+let vce[16] = vecmax(v(xdut.xbias.qb_low))
+let vce[17] = vecmax(v(xdut.xbias.lb_diode))
+
+let vce_peak_v = vecmax(vce)
+let vce_q7_v = vce[2]
+let quad_a = @q.xdut.xcore.xquad.xq1.qnpn13g2[ic] + @q.xdut.xcore.xquad.xq2.qnpn13g2[ic]
+let quad_b = @q.xdut.xcore.xquad.xq3.qnpn13g2[ic] + @q.xdut.xcore.xquad.xq4.qnpn13g2[ic]
+let troughs = vector(2)
+let troughs[0] = vecmin(quad_a)
+let troughs[1] = vecmin(quad_b)
+let trough_ua = 1e6*vecmin(troughs)
+let vcm_if_v = mean((v(xdut.ifp) + v(xdut.ifn))/2)
+print vce_peak_v vce_q7_v trough_ua vcm_if_v
+.endc
+.end

@@ -1,0 +1,7 @@
+.subckt comet_mixer vdd vss rf lop lon if_out
+xbias vdd vss vcb vqb vlob ilo iinj iif irail vref bias
+xrail vdd vss vref irail vcc rail
+xlo vcc vss lop lon vlob ilo lop_q lon_q lo_buffer
+xcore vcc vdd vss rf lop_q lon_q vcb vqb iinj ifp ifn mixer_core
+xif vdd vss ifp ifn if_out iif vref if_amp
+.ends comet_mixer

@@ -1,0 +1,61 @@
+.subckt if_amp vdd vss inp inn out iif vref
+
+* BIAS
+XMNB iif iif vss vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ iif diode, 5 uA/um
+XMNP pbias iif vss vss sg13_hv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u $ 40 uA
+XMPB pbias pbias vdd vdd sg13_hv_pmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u $ density of XMS
+XMNF pfold iif vss vss sg13_hv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u $ 40 uA
+XMPF pfold pfold vdd vdd sg13_hv_pmos w=3.5u l=0.45u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u $ density of XMF1/XMF2
+XMNC pcascode iif vss vss sg13_hv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u $ 40 uA
+XMPC pcascode pcascode vdd vdd sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ narrow, fold sources keep 0.5 V
+XCPB pbias vdd cap_cmim w=25u l=25u $ 0.9 pF, XMS drain swing off pbias
+XCPF pfold vdd cap_cmim w=25u l=25u $ 0.9 pF decoupling
+
+* INPUT PAIR
+XMT tail iif vss vss sg13_hv_nmos w=160u l=1u ng=16 as=33.4p ad=30.4p ps=187u pd=166u $ 40x, 0.8 mA
+XM1 fold_neg neg tail vss sg13_hv_nmos w=28u l=0.45u ng=4 as=7.42p ad=5.32p ps=44.1u pd=29.5u $ 2.5 mS, 30 fF at neg
+XM2 fold_pos pos tail vss sg13_hv_nmos w=28u l=0.45u ng=4 as=7.42p ad=5.32p ps=44.1u pd=29.5u $ matches XM1
+
+* FOLDED CASCODE
+XMF1 fold_neg pfold vdd vdd sg13_hv_pmos w=60u l=0.45u ng=6 as=14.4p ad=11.4p ps=82.9u pd=62.3u $ 0.7 mA, small drain area
+XMF2 fold_pos pfold vdd vdd sg13_hv_pmos w=60u l=0.45u ng=6 as=14.4p ad=11.4p ps=82.9u pd=62.3u $ 0.7 mA, small drain area
+XMC1 mirror pcascode fold_neg vdd sg13_hv_pmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u $ 0.3 mA, fold pole near 3 GHz
+XMC2 drive pcascode fold_pos vdd sg13_hv_pmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u $ 0.3 mA, fold pole near 3 GHz
+XMD mirror mirror vss vss sg13_hv_nmos w=60u l=0.45u ng=4 as=15.9p ad=11.4p ps=92.1u pd=61.5u $ density of XMO
+XMX drive mirror vss vss sg13_hv_nmos w=60u l=0.45u ng=4 as=15.9p ad=11.4p ps=92.1u pd=61.5u $ density of XMO
+
+* OUTPUT STAGE
+XMO out drive vss vss sg13_hv_nmos w=360u l=0.45u ng=20 as=73.8p ad=68.4p ps=404u pd=368u $ 17 mS, 3.3 mA at 0.3 V
+XMS out pbias vdd vdd sg13_hv_pmos w=750u l=0.45u ng=50 as=147p ad=142p ps=800u pd=769u $ 75x, 3.3 mA for 1 V at 100 MHz
+XRZ drive zero vss rppd w=1u l=1u $ 0.3 kohm, zero above the output pole
+XCC zero out cap_cmim w=20.5u l=20.5u $ 0.63 pF, loop crossing near 200 MHz
+
+* GAIN NETWORK
+XR1N inn neg vss rppd w=1u l=19.2u $ 5 kohm unit, light load on the quad
+XR2N neg out vss rppd w=1u l=19.2u $ 5 kohm unit
+XR1P inp pos vss rppd w=1u l=19.2u $ 5 kohm unit
+XR2P pos vss vss rppd w=1u l=19.2u $ 5 kohm unit
+
+* OUTPUT LEVEL
+* The level is set by a current into pos, vref/20 kohm scaled by four, rather than by a
+* resistor to a buffered vref, so the p-side divider sees vss and stays matched to the n side.
+XML level_tail iif vss vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 20 uA
+XMA level_gate vref level_tail vss sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u $ wide, tail headroom at vref
+XMB level_mirror sense level_tail vss sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u $ matches XMA
+XMPA level_gate level_mirror vdd vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ density of XMVI
+XMPM level_mirror level_mirror vdd vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ density of XMVI
+XMVI sense level_gate vdd vdd sg13_hv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u $ 65 uA, long for ratio
+XMPJ pos level_gate vdd vdd sg13_hv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u $ 4x XMVI, 260 uA sets 1.3 V
+XRS1 sense sense2 vss rppd w=1u l=19.2u $ 5 kohm unit
+XRS2 sense2 sense3 vss rppd w=1u l=19.2u $ 5 kohm unit
+XRS3 sense3 sense4 vss rppd w=1u l=19.2u $ 5 kohm unit
+XRS4 sense4 vss vss rppd w=1u l=19.2u $ 5 kohm unit
+XRL level_gate level_zero vss rppd w=1u l=19.2u $ 5 kohm, near 1/gm of XMVI
+XCL level_zero sense cap_cmim w=26u l=26u $ 1 pF, level loop near 14 MHz
+
+* WIRE LOADS
+XW1 neg vss cparasitic c=10f $ gain network to XM1
+XW2 pos vss cparasitic c=10f $ gain network to XM2
+XW3 drive vss cparasitic c=20f $ cascode to XMO gate
+XW4 out vss cparasitic c=50f $ output bus to pin
+.ends if_amp
