@@ -26,15 +26,15 @@ Cload if_out 0 2p
 * operating point is untouched, drives a source that cancels the gate's share of the
 * drain current. A test source of the same gm takes its place, and the gate voltage that
 * comes back is the loop gain. The gains are set from the operating point.
-Esignal signal_gate 0 xamp.neg 0 1
-Csignal signal_gate signal_ac 1
+Esignal signal_copy 0 xamp.neg 0 1
+Csignal signal_copy signal_ac 1
 Rsignal signal_ac 0 1
 Gsignal_cancel xamp.fold_neg xamp.tail signal_ac 0 0
 Gsignal_test xamp.fold_neg xamp.tail signal_test 0 0
 Vsignal_test signal_test 0 dc 0 ac 0
 
-Elevel level_gate 0 xamp.sense 0 1
-Clevel level_gate level_ac 1
+Elevel level_copy 0 xamp.sense 0 1
+Clevel level_copy level_ac 1
 Rlevel level_ac 0 1
 Glevel_cancel xamp.level_mirror xamp.level_tail level_ac 0 0
 Glevel_test xamp.level_mirror xamp.level_tail level_test 0 0
@@ -57,58 +57,58 @@ alter @glevel_test[gain] = gm_level
 * A failed meas keeps its sentinel, and the deck then exits with an error.
 alter vsignal_test ac = 1
 ac dec 40 1k 10g
-let loop_gain = -v(xamp.neg)
-let loop_db = db(loop_gain)
-let loop_deg = 180/pi*cph(loop_gain)
-let dc_db = -1e30
-let cross_hz = -1
-let cross_deg = 1e30
-meas ac dc_db find loop_db at=1k
-meas ac cross_hz when loop_db=0 fall=1
-meas ac cross_deg find loop_deg when loop_db=0 fall=1
-if dc_db lt 20
+let signal_loop = -v(xamp.neg)
+let signal_db = db(signal_loop)
+let signal_deg = 180/pi*cph(signal_loop)
+let signal_dc_db = -1e30
+let signal_cross_hz = -1
+let signal_cross_deg = 1e30
+meas ac signal_dc_db find signal_db at=1k
+meas ac signal_cross_hz when signal_db=0 fall=1
+meas ac signal_cross_deg find signal_deg when signal_db=0 fall=1
+if signal_dc_db lt 20
   echo "error: signal loop gain missing or below 20 dB"
   quit 1
 end
-if cross_hz le 0
+if signal_cross_hz le 0
   echo "error: signal loop has no 0 dB crossing"
   quit 1
 end
-if cross_deg gt 1e29
+if signal_cross_deg gt 1e29
   echo "error: signal loop phase missing"
   quit 1
 end
-let signal_margin_deg = 180 + cross_deg
-print dc_db cross_hz signal_margin_deg
+let signal_margin_deg = 180 + signal_cross_deg
+print signal_dc_db signal_cross_hz signal_margin_deg
 set signal_margin = "$&signal_margin_deg"
 
 * LEVEL LOOP
 alter vsignal_test ac = 0
 alter vlevel_test ac = 1
 ac dec 40 1k 10g
-let loop_gain = -v(xamp.sense)
-let loop_db = db(loop_gain)
-let loop_deg = 180/pi*cph(loop_gain)
-let dc_db = -1e30
-let cross_hz = -1
-let cross_deg = 1e30
-meas ac dc_db find loop_db at=1k
-meas ac cross_hz when loop_db=0 fall=1
-meas ac cross_deg find loop_deg when loop_db=0 fall=1
-if dc_db lt 20
+let level_loop = -v(xamp.sense)
+let level_db = db(level_loop)
+let level_deg = 180/pi*cph(level_loop)
+let level_dc_db = -1e30
+let level_cross_hz = -1
+let level_cross_deg = 1e30
+meas ac level_dc_db find level_db at=1k
+meas ac level_cross_hz when level_db=0 fall=1
+meas ac level_cross_deg find level_deg when level_db=0 fall=1
+if level_dc_db lt 20
   echo "error: level loop gain missing or below 20 dB"
   quit 1
 end
-if cross_hz le 0
+if level_cross_hz le 0
   echo "error: level loop has no 0 dB crossing"
   quit 1
 end
-if cross_deg gt 1e29
+if level_cross_deg gt 1e29
   echo "error: level loop phase missing"
   quit 1
 end
-let level_margin_deg = 180 + cross_deg
-print dc_db cross_hz level_margin_deg
+let level_margin_deg = 180 + level_cross_deg
+print level_dc_db level_cross_hz level_margin_deg
 
 let phase_margin_deg = $signal_margin
 if level_margin_deg lt phase_margin_deg

@@ -92,7 +92,8 @@ foreach patch [glob -nocomplain [file join $root tests faults *.patch]] {
     test "fault [file tail $patch] says what it is and applies" {
         set first [lindex [split [slurp $patch] \n] 0]
         expect {[string match -nocase "*deliberate test bug*" $first]} "first line: $first"
-        expect {![catch {exec git -C $root apply --check $patch} message]} $message
+        set refused [catch {exec git -C $root apply --check $patch} message]
+        expect {!$refused} $message
     }
 }
 
