@@ -50,7 +50,7 @@ if if_gain_db lt -1e29
   quit 1
 end
 
-let flatness_db = 20*log10(h1/h100)
+let flatness_db = abs(20*log10(h1/h100))
 print flatness_db
 print if_gain_db
 .endc

@@ -2,7 +2,11 @@
 
 * BIAS
 XMNB iif iif vss vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ iif diode, 5 uA/um
-XMNP pbias iif vss vss sg13_hv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u $ 40 uA
+* The output source runs from the flat vref/20 kohm current so its 100 MHz swing holds cold.
+* The first stage stays on iif, whose PTAT rise keeps the loop crossing up when hot.
+XMPX flat level_gate vdd vdd sg13_hv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u $ copy of XMVI, 65 uA
+XMNX flat flat vss vss sg13_hv_nmos w=13u l=1u ng=1 as=4.42p ad=4.42p ps=26.7u pd=26.7u $ density of XMNB
+XMNP pbias flat vss vss sg13_hv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u $ 40 uA
 XMPB pbias pbias vdd vdd sg13_hv_pmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u $ density of XMS
 XMNF pfold iif vss vss sg13_hv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u $ 40 uA
 XMPF pfold pfold vdd vdd sg13_hv_pmos w=3.5u l=0.45u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u $ density of XMF1/XMF2
@@ -26,9 +30,9 @@ XMX drive mirror vss vss sg13_hv_nmos w=60u l=0.45u ng=4 as=15.9p ad=11.4p ps=92
 
 * OUTPUT STAGE
 XMO out drive vss vss sg13_hv_nmos w=360u l=0.45u ng=20 as=73.8p ad=68.4p ps=404u pd=368u $ 17 mS, 3.3 mA at 0.3 V
-XMS out pbias vdd vdd sg13_hv_pmos w=750u l=0.45u ng=50 as=147p ad=142p ps=800u pd=769u $ 75x, 3.3 mA for 1 V at 100 MHz
+XMS out pbias vdd vdd sg13_hv_pmos w=750u l=0.45u ng=50 as=147p ad=142p ps=800u pd=769u $ 75x, 3.3 mA, top of the 100 MHz swing
 XRZ drive zero vss rppd w=1u l=1u $ 0.3 kohm, zero above the output pole
-XCC zero out cap_cmim w=20.5u l=20.5u $ 0.63 pF, loop crossing near 200 MHz
+XCC zero out cap_cmim w=20u l=20u $ 0.6 pF, loop crossing near 220 MHz
 
 * GAIN NETWORK
 XR1N inn neg vss rppd w=1u l=19.2u $ 5 kohm unit, light load on the quad

@@ -1,0 +1,70 @@
+* SSB noise figure estimate: .noise with the quad frozen in each state, gain from a running chain
+.include chain.inc
+.param vdd=3.3
+.param prf=-30 plo=-12
+.param arf={sqrt(8*50*1e-3*10**(prf/10))}
+.param alo={sqrt(8*50*1e-3*10**(plo/10))}
+
+* RUNNING CHAIN, for the conversion gain from the source EMF
+vdd vdd 0 {vdd}
+xdut vdd 0 rf lop lon if_out comet_mixer
+vrf rfs 0 dc 0 sin(0 {arf} 5.8g)
+rrf rfs rf 50
+vlop lops 0 dc 0 sin(0 {alo} 5.7g)
+rlop lops lop 50
+vlon lons 0 dc 0 sin(0 {-alo} 5.7g)
+rlon lons lon 50
+rload if_out 0 1k
+cload if_out 0 2p
+
+* FROZEN CHAIN
+* The LO buffer is replaced by a DC split of the quad bases, so its own noise is left out.
+vddf vddf 0 {vdd}
+xbiasf vddf 0 vcbf vqbf vlobf ilof iinjf iiff irailf vreff bias
+xrailf vddf 0 vreff irailf vccf rail
+xcoref vccf vddf 0 rff lopf lonf vcbf vqbf iinjf ifpf ifnf mixer_core
+xiff vddf 0 ifpf ifnf if_outf iiff vreff if_amp
+xlof ilof ilof 0 0 sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+epos posf 0 vqbf 0 1
+eneg negf 0 vqbf 0 1
+vpos lopd posf dc 0.2
+vneg lond negf dc -0.2
+rpos lopd lopf 100 noisy=0
+rneg lond lonf 100 noisy=0
+vsrcf srcf 0 dc 0 ac 1
+rsrcf srcf rff 50 noisy=0
+rloadf if_outf 0 1k
+cloadf if_outf 0 2p
+
+.tran 1p 40n 30n 2p
+.save v(if_out)
+
+.control
+set num_threads=1
+run
+linearize v(if_out)
+let t = time
+let if_i = 2*mean(v(if_out)*cos(2*pi*1e8*t))
+let if_q = 2*mean(v(if_out)*sin(2*pi*1e8*t))
+let gain_emf = sqrt(if_i^2 + if_q^2)/(sqrt(8*50*1e-3*10^(-30/10)))
+set gain_value = "$&gain_emf"
+
+* FROZEN STATES
+* Noise takes the whole circuit, so the transient's save list is dropped first.
+delete all
+noise v(if_outf) vsrcf lin 1 100meg 100meg
+let state_a = onoise_spectrum^2
+set state_value = "$&state_a"
+alter vpos dc = -0.2
+alter vneg dc = 0.2
+noise v(if_outf) vsrcf lin 1 100meg 100meg
+let state_b = onoise_spectrum^2
+
+* The source's noise reaches the IF from both sidebands; the signal from one.
+let gain_emf = $gain_value
+let source_psd = 4*1.380649e-23*290*50*gain_emf^2
+let device_psd = ($state_value + state_b)/2
+let nf_ssb_db = 10*log10(2 + device_psd/source_psd)
+print gain_emf nf_ssb_db
+.endc
+.end
