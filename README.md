@@ -65,6 +65,7 @@ make tt      # the whole chain at the typical corner, every bench, figures print
 make test    # the project's own tests
 ```
 
+`make tt` exits non-zero while a row that it runs is missed; today that is quad_trough from the vce bench.
 `make signoff` runs the whole sign-off (about 8 minutes on 8 cores), and `.ci/run` runs the tests, the
 sign-off and prints the open items.
 
