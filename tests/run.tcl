@@ -6,7 +6,6 @@ source [file join $root tests checks.tcl]
 
 set passed 0
 set failed 0
-set misses {}
 
 proc test {name body} {
     global passed failed
