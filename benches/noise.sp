@@ -37,16 +37,18 @@ rloadf if_outf 0 1k
 cloadf if_outf 0 2p
 
 .tran 1p 40n 30n 2p
-.save v(if_out)
+.save v(if_out) v(rfs)
 
 .control
 set num_threads=1
 run
-linearize v(if_out)
+linearize v(if_out) v(rfs)
 let t = time
 let if_i = 2*mean(v(if_out)*cos(2*pi*1e8*t))
 let if_q = 2*mean(v(if_out)*sin(2*pi*1e8*t))
-let gain_emf = sqrt(if_i^2 + if_q^2)/(sqrt(8*50*1e-3*10^(-30/10)))
+let emf_i = 2*mean(v(rfs)*cos(2*pi*5.8e9*t))
+let emf_q = 2*mean(v(rfs)*sin(2*pi*5.8e9*t))
+let gain_emf = sqrt(if_i^2 + if_q^2)/sqrt(emf_i^2 + emf_q^2)
 set gain_value = "$&gain_emf"
 
 * FROZEN STATES
