@@ -1,5 +1,3 @@
-.include ../cells/input_stage.spice
-.include ../cells/quad.spice
 .include ../cells/mixer_core.spice
 .include ../cells/lo_buffer.spice
 .include ../cells/bias.spice

@@ -25,8 +25,8 @@ cload if_out 0 2p
 .control
 set num_threads=1
 op
-let i_q5_ma = 1e3*@q.xdut.xcore.xinput.xq5.qnpn13g2[ic]
-let i_q7_ma = 1e3*@q.xdut.xcore.xinput.xq7.qnpn13g2[ic]
+let i_q5_ma = 1e3*@q.xdut.xcore.xq5.qnpn13g2[ic]
+let i_q7_ma = 1e3*@q.xdut.xcore.xq7.qnpn13g2[ic]
 print i_q5_ma i_q7_ma
 run
 linearize v(rf) v(if_out) v(xdut.ifp) v(xdut.ifn)

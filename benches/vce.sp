@@ -21,8 +21,8 @@ cload if_out 0 2p
 * One IF period after 30 ns of settling
 .tran 1p 40n 30n 2p
 .save all
-.save @q.xdut.xcore.xquad.xq1.qnpn13g2[ic] @q.xdut.xcore.xquad.xq2.qnpn13g2[ic]
-.save @q.xdut.xcore.xquad.xq3.qnpn13g2[ic] @q.xdut.xcore.xquad.xq4.qnpn13g2[ic]
+.save @q.xdut.xcore.xq1.qnpn13g2[ic] @q.xdut.xcore.xq2.qnpn13g2[ic]
+.save @q.xdut.xcore.xq3.qnpn13g2[ic] @q.xdut.xcore.xq4.qnpn13g2[ic]
 
 .control
 set num_threads=1
@@ -30,9 +30,9 @@ run
 let vce = vector(18)
 
 * INPUT STAGE
-let vce[0] = vecmax(v(xdut.xcore.a)-v(xdut.xcore.xinput.q5e))
-let vce[1] = vecmax(v(xdut.xcore.xinput.q6c)-v(xdut.xcore.xinput.q6e))
-let vce[2] = vecmax(v(xdut.xcore.b)-v(xdut.xcore.xinput.q7e))
+let vce[0] = vecmax(v(xdut.xcore.a)-v(xdut.xcore.q5e))
+let vce[1] = vecmax(v(xdut.xcore.q6c)-v(xdut.xcore.q6e))
+let vce[2] = vecmax(v(xdut.xcore.b)-v(xdut.xcore.q7e))
 
 * QUAD
 let vce[3] = vecmax(v(xdut.ifp)-v(xdut.xcore.a))
@@ -57,8 +57,8 @@ let vce[17] = vecmax(v(xdut.xbias.lb_diode))
 
 let vce_peak_v = vecmax(vce)
 let vce_q7_v = vce[2]
-let quad_a = @q.xdut.xcore.xquad.xq1.qnpn13g2[ic] + @q.xdut.xcore.xquad.xq2.qnpn13g2[ic]
-let quad_b = @q.xdut.xcore.xquad.xq3.qnpn13g2[ic] + @q.xdut.xcore.xquad.xq4.qnpn13g2[ic]
+let quad_a = @q.xdut.xcore.xq1.qnpn13g2[ic] + @q.xdut.xcore.xq2.qnpn13g2[ic]
+let quad_b = @q.xdut.xcore.xq3.qnpn13g2[ic] + @q.xdut.xcore.xq4.qnpn13g2[ic]
 let troughs = vector(2)
 let troughs[0] = vecmin(quad_a)
 let troughs[1] = vecmin(quad_b)

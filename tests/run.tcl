@@ -31,7 +31,7 @@ proc slurp {path} {
     return $text
 }
 
-set projectCells {input_stage quad mixer_core lo_buffer bias rail if_amp comet_mixer}
+set projectCells {mixer_core lo_buffer bias rail if_amp comet_mixer}
 set cellFiles [lmap cell $projectCells {file join $root cells $cell.spice}]
 
 # CELLS
