@@ -20,6 +20,9 @@ rload if_out 0 1k
 cload if_out 0 2p
 
 * One transient: the ramp at a 1 ns maximum step, the RF window left to the error control
+* Tighter truncation control keeps the steps after the LO turns on under an LO period. With the default
+* trtol of 7 they reached 0.3 to 0.6 ns at ff, wcs, 125 C and 3.0 V, and the next point never converged.
+.options trtol=1
 .tran 1p 12.04u 12.03u 1n uic
 .save v(rf) v(if_out)
 
