@@ -31,7 +31,8 @@ outside signoff/, so CI does not run it, and `signoff validate crossings/crossin
 | C | `signoff sim crossings/crossings.toml s11 vce conversion startup loop if_path --corner ss_bcs --at vdd=3.0,3.6 --at temp=-40,125 --out build/crossings/ss_bcs -j 2` |
 | D | `signoff sim crossings/crossings.toml s11 vce conversion startup loop if_path --corner ff_wcs --at vdd=3.0,3.6 --at temp=-40,125 --out build/crossings/ff_wcs -j 2` |
 
-The `--at` options take the place of each row's own supply and temperature list. The vce bench therefore
+`make crossings` exits non-zero today because quad_trough misses at every crossing. The `--at` options take
+the place of each row's own supply and temperature list. The vce bench therefore
 runs at the crossing's supply, including 3.0 V, although the vce_peak and quad_trough rows are defined at
 3.6 V only.
 
@@ -45,6 +46,9 @@ runs at the crossing's supply, including 3.0 V, although the vce_peak and quad_t
 | bias | startup | the bias is the self-biased block, and only a supply ramp from 0 V shows that it leaves its zero-current state |
 | rail, if_amp | loop | .ac only: the rail at both load extremes and the IF amplifier's signal and level loops |
 | rail, if_amp | if_path | .ac only: the IF amplifier's gain and flatness into 1 kohm in parallel with 2 pF |
+
+Note that the loop and if_path benches feed the rail and the IF amplifier from a fixed vref, vcc and a 20 uA
+iif, so the bias's own spread at a crossing reaches these two blocks only in the conversion and start-up runs.
 
 ## Results
 
