@@ -114,7 +114,7 @@ load mixer_core -silent
 snap internal
 
 # HBT UNITS
-# Offsets in the kit's cell: collector bar above the emitter, base bar below it
+# The kit's cell has its collector bar above the emitter and its base bar below it
 set hbtPitch 6.3
 set collectorY 1.95
 set baseY -1.14
@@ -149,7 +149,7 @@ proc collectors {x1 x2 y} {
 }
 
 # FLOORPLAN
-# The input stage and the quad share one centre line; the DC block sits at the rf edge.
+# The input stage and the quad share one centre line, and the DC block sits at the rf edge.
 set inputX 84.0                                    ;# first unit of the input row
 set inputY 44.0
 set centre [expr {$inputX + 6.5 * $hbtPitch}]      ;# quad centre line, x
@@ -167,7 +167,7 @@ rect metal6 40.0 [expr {$xinY - 2.5}] 58.0 [expr {$xinY + 2.5}]
 via 57.0 $xinY 3 6
 
 # R1 AND R2
-# Each is two w=1 halves in parallel, interleaved R1 R2 R2 R1 between dummies; tops on x_in
+# Each is two w=1 halves in parallel, interleaved R1 R2 R2 R1 between dummies, with the tops on x_in
 set r1 [device rsil w 1 l 5 bar 0 guard 0]
 set r2 [device rsil w 1 l 2.6 bar 0 guard 0]
 set rTop $xinY
@@ -188,7 +188,7 @@ hwire metal2 62.0 68.0 $r1Low 0.3
 hwire metal2 64.0 66.0 $r2Low 0.3
 
 # INPUT ROW
-# Dummy, Q5 x4, Q6 x4, Q7 x4, dummy, one orientation; Q6 and Q7 side by side
+# Dummy, Q5 x4, Q6 x4, Q7 x4 and dummy, all in one orientation
 proc inputUnit {i} {
     global inputX hbtPitch
     expr {$inputX + $i * $hbtPitch}
@@ -219,7 +219,7 @@ collectors $q5Left $gapLeft $inputY
 collectors $q6Left $q6Right $inputY
 collectors $gapRight $q7Right $inputY
 
-# Q6 diode: its base line meets the collector strap beside the first unit
+# The Q6 and Q7 base line meets the Q6 collector strap beside the first unit
 set diodeX [expr {$q6Left + 1.6}]
 vwire metal1 $diodeX [expr {$inputY + $baseY - 0.1}] [expr {$inputY + $collectorY}] 0.4
 via $diodeX [expr {$inputY + $collectorY}] 1 2
@@ -241,7 +241,7 @@ hwire metal1 59.7 [expr {[lindex $inputRing 0] + 0.8}] [expr {$r1Low - 2.0}] 0.6
 
 # SWITCHING QUAD
 # Q1 Q3 over Q4 Q2, two units each, a dummy at each row end. Each switching pair has its
-# centroid on the centre line; A runs from Q1 to Q2 and B from Q3 to Q4, crossing there.
+# centroid on the centre line. A runs from Q1 to Q2 and B from Q3 to Q4, and they cross there.
 proc quadUnit {j} {
     global centre hbtPitch
     expr {$centre + ($j - 2.5) * $hbtPitch}
@@ -291,7 +291,7 @@ via $centre [expr {$quadLow + $baseY}] 1 3
 vwire metal3 $centre $lonY [expr {$quadLow + $baseY}]
 via $centre $lonY 3 4
 
-# Collectors: Q1 and Q4 to ifp on the left, Q3 and Q2 to ifn on the right
+# Q1 and Q4 collectors rise to ifp on the left, Q3 and Q2 to ifn on the right
 set ifpY 83.5
 set ifnY 82.0
 foreach {x top} [list [expr {$centre - 6.3}] $ifpY [expr {$centre + 6.3}] $ifnY] {
@@ -321,7 +321,7 @@ foreach x [list [expr {[lindex $quadRing 0] + 0.4}] [expr {[lindex $quadRing 2] 
 }
 
 # CURRENT INJECTION
-# Order D A B B P A A B D: the diode in the middle, A and B each centred on it
+# Dummy, A, B, B, diode, A, A, B, dummy puts the diode in the middle with A and B centred on it
 set pmos [device sg13_hv_pmos w 4 l 2]
 set injectionPitch 5.0
 set order {dummy a b b diode a a b dummy}
@@ -373,7 +373,7 @@ for {set k 0} {$k < 9} {incr k} {
 }
 
 # LOADS
-# RLp and RLn as w=1 halves in parallel, D A B B A D over the quad; vcc on the tops
+# RLp and RLn as w=1 halves in parallel, RLp RLn RLn RLp between dummies over the quad
 set load [device rppd w 1 l 7.5 bar 0 guard 0]
 set loadLow 85.0
 set loadHigh [expr {$loadLow + 8.06}]
