@@ -1,18 +1,21 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/mixer.toml
 TYPICAL := --corner tt --at temp=27
+export PDK_ROOT ?= /opt/pdk
+MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: tt test signoff pending lock
+.PHONY: tt test signoff pending lock layout png crossings
 
 # The chain at the typical corner, every bench, figures printed
-tt:
+tt: layout
 	$(SIGNOFF) sim $(CONFIG) conversion s11 power startup loop if_path isolation $(TYPICAL) --at vdd=3.3
 	$(SIGNOFF) sim $(CONFIG) vce $(TYPICAL) --at vdd=3.6
 
 test:
 	tclsh tests/run.tcl
 
-signoff:
+signoff: layout
+	$(SIGNOFF) run signoff/mixer_core.toml
 	$(SIGNOFF) run $(CONFIG)
 
 pending:
@@ -21,13 +24,27 @@ pending:
 lock:
 	$(SIGNOFF) lock
 
-# Crossings outside CI, every point run even after a miss
-.PHONY: crossings
+# LAYOUT
+# The drawn core's GDS, in build/ only
+layout:
+	mkdir -p build/gds
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/mixer_core.tcl < /dev/null > build/gds/mixer_core.log 2>&1
+	test -s build/gds/mixer_core.gds
+
+# The committed picture of the layout
+png: layout
+	command -v xvfb-run > /dev/null && command -v pnmtopng > /dev/null || \
+		{ apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq xvfb netpbm; }
+	xvfb-run -a magic -d XR -noconsole -rcfile $(MAGIC_RC) layout/plot.tcl < /dev/null > build/gds/plot.log 2>&1
+	pnmtopng build/gds/mixer_core.pnm > doc/mixer_core_layout.png
+
+# CROSSINGS
+# Outside CI, on the schematic as recorded in doc/crossings.md; every point runs even after a miss.
 crossings: BENCHES := s11 vce conversion startup loop if_path
 crossings:
 	status=0; \
-	$(SIGNOFF) sim crossings/crossings.toml $(BENCHES) --corner fast_hot_low --at vdd=3.0 --at temp=125 --out build/crossings/fast_hot_low -j 2 || status=1; \
-	$(SIGNOFF) sim crossings/crossings.toml $(BENCHES) --corner slow_cold_high --at vdd=3.6 --at temp=-40 --out build/crossings/slow_cold_high -j 2 || status=1; \
-	$(SIGNOFF) sim crossings/crossings.toml $(BENCHES) --corner ss_bcs --at vdd=3.0,3.6 --at temp=-40,125 --out build/crossings/ss_bcs -j 2 || status=1; \
-	$(SIGNOFF) sim crossings/crossings.toml $(BENCHES) --corner ff_wcs --at vdd=3.0,3.6 --at temp=-40,125 --out build/crossings/ff_wcs -j 2 || status=1; \
+	$(SIGNOFF) sim crossings/crossings.toml $(BENCHES) --schematic --corner fast_hot_low --at vdd=3.0 --at temp=125 --out build/crossings/fast_hot_low -j 2 || status=1; \
+	$(SIGNOFF) sim crossings/crossings.toml $(BENCHES) --schematic --corner slow_cold_high --at vdd=3.6 --at temp=-40 --out build/crossings/slow_cold_high -j 2 || status=1; \
+	$(SIGNOFF) sim crossings/crossings.toml $(BENCHES) --schematic --corner ss_bcs --at vdd=3.0,3.6 --at temp=-40,125 --out build/crossings/ss_bcs -j 2 || status=1; \
+	$(SIGNOFF) sim crossings/crossings.toml $(BENCHES) --schematic --corner ff_wcs --at vdd=3.0,3.6 --at temp=-40,125 --out build/crossings/ff_wcs -j 2 || status=1; \
 	exit $$status
