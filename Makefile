@@ -20,3 +20,8 @@ pending:
 
 lock:
 	$(SIGNOFF) lock
+
+# The isolation bench's numerical floor, outside the sign-off
+.PHONY: isolation-floor
+isolation-floor:
+	$(SIGNOFF) sim $(CONFIG) isolation_floor $(TYPICAL) --at vdd=3.3 --out build/isolation-floor -j 2

@@ -1,6 +1,5 @@
-* loop gain of every feedback loop: the rail at its load extremes, the IF amplifier's two loops
-.include ../cells/rail.spice
-.include ../cells/if_amp.spice
+* loop gain of every feedback loop: the rail at its load extremes, the IF amplifier's two loops, the bias's CTAT loop
+.include chain.inc
 .param vdd=3.3
 
 * SUPPLIES
@@ -66,6 +65,26 @@ Rlevel level_ac 0 1
 Glevel_cancel xamp.level_mirror xamp.level_tail level_ac 0 0
 Glevel_test xamp.level_mirror xamp.level_tail level_test 0 0
 Vlevel_test level_test 0 dc 0 ac 0
+
+* CTAT LOOP
+* The bias runs inside the whole chain, so its loads are the real ones. The loop is broken at the
+* gate of XNfollow (ctat_follow) in the same way as the IF amplifier's loops.
+xdut vdd 0 rf lop lon chain_out comet_mixer
+rrf rf 0 50
+rlop lop 0 50
+rlon lon 0 50
+rload_chain chain_out 0 1k
+cload_chain chain_out 0 2p
+
+* This loop has over 100 dB of gain, and a 1 F high-pass leaves enough of the gate term below a few
+* kHz to close it again, so the copy's corner is put at 0.16 pHz. The capacitor is made large rather
+* than the resistor, because a high resistance on that node fails the operating point at slow_cold.
+Ectat ctat_copy 0 xdut.xbias.ctat_follow 0 1
+Cctat ctat_copy ctat_ac 1e12
+Rctat ctat_ac 0 1
+Gctat_cancel xdut.xbias.ctat_gate xdut.xbias.ctat_base ctat_ac 0 0
+Gctat_test xdut.xbias.ctat_gate xdut.xbias.ctat_base ctat_test 0 0
+Vctat_test ctat_test 0 dc 0 ac 0
 
 .control
 set num_threads=1
@@ -191,7 +210,75 @@ end
 let rail_margin_deg = min(180 + phase_light_at_unity, 180 + phase_heavy_at_unity)
 print rail_margin_deg
 
-let phase_margin_deg = min(rail_margin_deg, $if_margin)
+set rail_margin = "$&rail_margin_deg"
+
+* CTAT LOOP
+* A loop gain near 1e5 needs the gate term cancelled to about 1 part in 1e6, finer than the
+* operating point repeats (a few parts in 1e7 at slow_cold). gm is read again from the sweep's
+* own operating point, and the part of the gate term left over is taken out of the result.
+op
+let gm_ctat = @n.xdut.xbias.xnfollow.nsg13_hv_nmos[gm]
+if gm_ctat lt 1u
+  echo "error: XNfollow carries no current, the bias did not start"
+  quit 1
+end
+let gm_ctat_cancel = -gm_ctat
+alter @gctat_cancel[gain] = gm_ctat_cancel
+alter @gctat_test[gain] = gm_ctat
+set gm_ctat = "$&gm_ctat"
+
+* Its dominant pole lies near 250 Hz at tt, so the sweep starts at 1 mHz.
+alter vctat_test ac = 1
+ac dec 20 1m 10g
+let gm_used = $gm_ctat
+let gm_sweep = @n.xdut.xbias.xnfollow.nsg13_hv_nmos[gm]
+let gm_left = gm_sweep - gm_used
+let measured = -v(xdut.xbias.ctat_follow)
+let ctat_correction = abs(gm_left*measured[0]/gm_used)
+print ctat_correction
+if ctat_correction gt 0.5
+  echo "error: the CTAT loop break is not clean, the sweep moved the operating point"
+  quit 1
+end
+let ctat_loop = gm_sweep*measured/(gm_used - gm_left*measured)
+let ctat_db = db(ctat_loop)
+let ctat_deg = 180/pi*cph(ctat_loop)
+let ctat_dc_db = -1e30
+let ctat_cross_hz = -1
+let ctat_cross_deg = 1e30
+meas ac ctat_dc_db find ctat_db at=1m
+meas ac ctat_cross_hz when ctat_db=0 fall=1
+meas ac ctat_cross_deg find ctat_deg when ctat_db=0 fall=1
+if ctat_dc_db lt 20
+  echo "error: CTAT loop gain missing or below 20 dB"
+  quit 1
+end
+if ctat_cross_hz le 0
+  echo "error: CTAT loop has no 0 dB crossing"
+  quit 1
+end
+if ctat_cross_deg gt 1e29
+  echo "error: CTAT loop phase missing"
+  quit 1
+end
+
+* Above about 3.4 V at fast_hot the open loop starts from 180 degrees (its follower node has a
+* slightly negative conductance, an open-loop pole in the right half plane that the loop closes
+* around), so the phase at the crossing is brought into -360 to 0 degrees before the margin is taken.
+let ctat_dc_deg = ctat_deg[0]
+while ctat_cross_deg gt 0
+  let ctat_cross_deg = ctat_cross_deg - 360
+end
+while ctat_cross_deg le -360
+  let ctat_cross_deg = ctat_cross_deg + 360
+end
+let ctat_margin_deg = 180 + ctat_cross_deg
+print ctat_dc_db ctat_dc_deg ctat_cross_hz ctat_margin_deg
+
+let phase_margin_deg = min($rail_margin, $if_margin)
+if ctat_margin_deg lt phase_margin_deg
+  let phase_margin_deg = ctat_margin_deg
+end
 print phase_margin_deg
 .endc
 .end

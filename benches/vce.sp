@@ -23,6 +23,9 @@ cload if_out 0 2p
 .save all
 .save @q.xdut.xcore.xq1.qnpn13g2[ic] @q.xdut.xcore.xq2.qnpn13g2[ic]
 .save @q.xdut.xcore.xq3.qnpn13g2[ic] @q.xdut.xcore.xq4.qnpn13g2[ic]
+.save @q.xdut.xcore.xq1.qnpn13g2[ie] @q.xdut.xcore.xq2.qnpn13g2[ie]
+.save @q.xdut.xcore.xq3.qnpn13g2[ie] @q.xdut.xcore.xq4.qnpn13g2[ie]
+.save @q.xdut.xcore.xq5.qnpn13g2[ic] @q.xdut.xcore.xq7.qnpn13g2[ic]
 
 .control
 set num_threads=1
@@ -63,7 +66,23 @@ let troughs = vector(2)
 let troughs[0] = vecmin(quad_a)
 let troughs[1] = vecmin(quad_b)
 let trough_ua = 1e6*vecmin(troughs)
+
+* FEED MARGIN
+* The injection is taken from KCL at A and B over the window, where the charge of the emitter
+* capacitance averages out, so no MOS inside the core is probed.
+let q5_ic = @q.xdut.xcore.xq5.qnpn13g2[ic]
+let q7_ic = @q.xdut.xcore.xq7.qnpn13g2[ic]
+let span = time[length(time) - 1] - time[0]
+let inject_a = integ(q5_ic + @q.xdut.xcore.xq1.qnpn13g2[ie] + @q.xdut.xcore.xq2.qnpn13g2[ie])
+let inject_b = integ(q7_ic + @q.xdut.xcore.xq3.qnpn13g2[ie] + @q.xdut.xcore.xq4.qnpn13g2[ie])
+let inject_a_ua = 1e6*inject_a[length(inject_a) - 1]/span
+let inject_b_ua = 1e6*inject_b[length(inject_b) - 1]/span
+let feed_q5_ua = 1e6*vecmin(q5_ic) - inject_a_ua
+let feed_q7_ua = 1e6*vecmin(q7_ic) - inject_b_ua
+let feed_margin_ua = min(feed_q5_ua, feed_q7_ua)
+
 let vcm_if_v = mean((v(xdut.ifp) + v(xdut.ifn))/2)
 print vce_peak_v vce_q7_v trough_ua vcm_if_v
+print inject_a_ua inject_b_ua feed_q5_ua feed_q7_ua feed_margin_ua
 .endc
 .end
