@@ -233,13 +233,14 @@ ac dec 20 1m 10g
 let gm_used = $gm_ctat
 let gm_sweep = @n.xdut.xbias.xnfollow.nsg13_hv_nmos[gm]
 let gm_left = gm_sweep - gm_used
-let measured = -v(xdut.xbias.ctat_follow)
-let ctat_correction = abs(gm_left*measured[0]/gm_used)
-print ctat_correction
-if ctat_correction gt 0.5
+let ctat_gm_shift = abs(gm_left/gm_used)
+if ctat_gm_shift gt 1e-4
   echo "error: the CTAT loop break is not clean, the sweep moved the operating point"
   quit 1
 end
+let measured = -v(xdut.xbias.ctat_follow)
+let ctat_correction = abs(gm_left*measured[0]/gm_used)
+print ctat_gm_shift ctat_correction
 let ctat_loop = gm_sweep*measured/(gm_used - gm_left*measured)
 let ctat_db = db(ctat_loop)
 let ctat_deg = 180/pi*cph(ctat_loop)
@@ -262,9 +263,9 @@ if ctat_cross_deg gt 1e29
   quit 1
 end
 
-* Above about 3.4 V at fast_hot the open loop starts from 180 degrees (its follower node has a
-* slightly negative conductance, an open-loop pole in the right half plane that the loop closes
-* around), so the phase at the crossing is brought into -360 to 0 degrees before the margin is taken.
+* At 3.6 V the open loop starts from 180 degrees, because the conductance at ctat_follow turns
+* slightly negative (an open-loop pole in the right half plane, which the closed loop holds). The
+* phase at the crossing is therefore brought into -360 to 0 degrees before the margin is taken.
 let ctat_dc_deg = ctat_deg[0]
 while ctat_cross_deg gt 0
   let ctat_cross_deg = ctat_cross_deg - 360
