@@ -4,7 +4,7 @@ TYPICAL := --corner tt --at temp=27
 export PDK_ROOT ?= /opt/pdk
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: tt test signoff pending lock layout png crossings
+.PHONY: tt test signoff pending lock layout png crossings isolation-floor
 
 # The chain at the typical corner, every bench, figures printed
 tt: layout
@@ -39,12 +39,17 @@ png: layout
 	pnmtopng build/gds/mixer_core.pnm > doc/mixer_core_layout.png
 
 # CROSSINGS
-# Outside CI, on the schematic as recorded in doc/crossings.md; every point runs even after a miss.
+# Outside CI; every point runs even after a miss.
 crossings: BENCHES := s11 vce conversion startup loop if_path
-crossings:
+crossings: layout
 	status=0; \
-	$(SIGNOFF) sim crossings/crossings.toml $(BENCHES) --schematic --corner fast_hot_low --at vdd=3.0 --at temp=125 --out build/crossings/fast_hot_low -j 2 || status=1; \
-	$(SIGNOFF) sim crossings/crossings.toml $(BENCHES) --schematic --corner slow_cold_high --at vdd=3.6 --at temp=-40 --out build/crossings/slow_cold_high -j 2 || status=1; \
-	$(SIGNOFF) sim crossings/crossings.toml $(BENCHES) --schematic --corner ss_bcs --at vdd=3.0,3.6 --at temp=-40,125 --out build/crossings/ss_bcs -j 2 || status=1; \
-	$(SIGNOFF) sim crossings/crossings.toml $(BENCHES) --schematic --corner ff_wcs --at vdd=3.0,3.6 --at temp=-40,125 --out build/crossings/ff_wcs -j 2 || status=1; \
+	$(SIGNOFF) sim crossings/crossings.toml $(BENCHES) --corner fast_hot_low --at vdd=3.0 --at temp=125 --out build/crossings/fast_hot_low -j 2 || status=1; \
+	$(SIGNOFF) sim crossings/crossings.toml $(BENCHES) --corner slow_cold_high --at vdd=3.6 --at temp=-40 --out build/crossings/slow_cold_high -j 2 || status=1; \
+	$(SIGNOFF) sim crossings/crossings.toml $(BENCHES) --corner ss_bcs --at vdd=3.0,3.6 --at temp=-40,125 --out build/crossings/ss_bcs -j 2 || status=1; \
+	$(SIGNOFF) sim crossings/crossings.toml $(BENCHES) --corner ff_wcs --at vdd=3.0,3.6 --at temp=-40,125 --out build/crossings/ff_wcs -j 2 || status=1; \
 	exit $$status
+
+# ISOLATION FLOOR
+# Outside the sign-off: the nominal chain at tight tolerances
+isolation-floor: layout
+	$(SIGNOFF) sim $(CONFIG) isolation_floor $(TYPICAL) --at vdd=3.3 --out build/isolation-floor -j 2
