@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before any circuit existed, by reading and hand calculation. The table keeps each
 finding, its severity, the fix as built and the run that shows it. Runs are rows or printed figures of
-``signoff run signoff/mixer.toml`` unless named otherwise; "schematic" means the cells with estimated wire
-loads, since no cell is drawn yet.
+``signoff run signoff/mixer.toml`` unless named otherwise. The R rows were first shown on the schematic, the
+cells with estimated wire loads. Since mixer_core is drawn, "extracted core" marks figures from runs that
+simulate its extracted netlist with the other blocks as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +22,8 @@ loads, since no cell is drawn yet.
      - Injection is 30 uA a side (8% of the branch), three PMOS copies of the bias's 10 uA.
      - Not closed. The vce bench prints the trough: 3.4 uA at tt, 27 C, 3.6 V, and -0.7 uA at -40 C, against
        20 uA (row quad_trough, pending). The branches dip only to 76 and 82 uA at tt, and the trough is
-       7.1 uA with no injection, so the displacement current at A and B sets it, not the injection.
+       7.1 uA with no injection, so the displacement current at A and B sets it, not the injection. With
+       the core extracted, 4.8 uA at tt, 27 C and 0.23 uA at slow_cold, -40 C; see C1.
    * - R2
      - high
      - Q7's peak Vce reaches 1.5 V at -40 C; a PTAT level shift fails hot.
@@ -91,7 +93,112 @@ A second review of the plan found one more case.
      - The rows that the specification sets on extracted transistors (S11, gain, spread, isolation) would be
        judged on the schematic, because the only configuration is of kind models and a drawn cell loses its
        wire loads.
-     - Not built yet: mixer_core is not drawn. The rule stands in the pending list. Once drawn, mixer_core
-       takes a layout key and a configuration of kind analog, and those rows run on its extracted netlist
-       and fail if that netlist is missing.
-     - Pending row mixer_core.
+     - mixer_core is drawn and takes its layout key from signoff/cells.toml, which both configurations
+       include (see D4). Every chain row of signoff/mixer.toml simulates its extracted netlist, and a missing
+       GDS voids every run. signoff/mixer_core.toml, of kind analog, checks DRC, LVS and extraction and holds
+       the S11 row on the core.
+     - ``signoff run signoff/mixer_core.toml``: DRC clean, LVS matched, capacitance extracted. Its S11 row
+       stays open (pending row mixer_core:spec:s11) because the s11 bench runs the whole chain and the other
+       blocks are not drawn. Its item s11/schematic, on the extracted core, is -13.15 dB at worst.
+
+The review of the first cut read the landed cells at all three corners and found five more cases. C1 to C4
+are closed here; C5, the IF amplifier's level path, is later work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - #
+     - severity
+     - failing case
+     - fix as built
+     - shown by
+   * - C1
+     - medium
+     - slow_cold, -40 C, 3.6 V, -16 dBm: Q5's least current is 30 uA against 21 uA of injection, and the
+       charge of the emitter capacitance at the LO crossings takes the quad's collector sum at A below zero.
+       The trough row measures that, not the starvation.
+     - quad_trough stays a listed miss with this cause. The compression bench runs the chain at -30 and
+       -16 dBm and prints the difference of the gains, judged by the row compression (at least -1 dB, 3.0 V,
+       -40, 27 and 125 C, every corner). The vce bench takes the injection from KCL at A and B over the
+       window and prints the feed of Q5 and Q7 above it as feed_margin_ua.
+     - Row compression, extracted core: -0.20 to +0.17 dB at all nine points. feed_margin_ua at 3.6 V:
+       8.3 uA at slow_cold, -40 C, 46 uA at tt, 27 C (vce bench). The KCL figure agrees with probes of the
+       injection PMOS within 0.03 uA (sandbox, schematic, slow_cold, -40 C).
+   * - C2
+     - medium
+     - The bias's CTAT loop was broken by no bench. With XCctat lost it crosses at 1.15 GHz with -4.5 deg of
+       margin (sandbox, tt), while phase_margin_deg still read the rail's and the IF amplifier's margins.
+     - The loop bench holds a whole comet_mixer and breaks the CTAT loop at XNfollow's gate, the way the IF
+       amplifier's loops are broken. phase_margin_deg is the least of the rail, IF and CTAT margins. The bias
+       is unchanged.
+     - Row stability, extracted core: CTAT margin 79.3, 80.8 and 77.0 deg at tt, slow_cold and fast_hot
+       (loop bench); 77.0 to 80.8 deg over 3.0 and 3.6 V and -40 and 125 C at every corner (schematic).
+   * - C3
+     - low
+     - The LO drive at the quad bases is 9 to 10 VT, below the plan's cold floor.
+     - The conversion bench prints lo_drive_v, the peak differential LO at the quad bases, at every corner.
+       We keep the drive: 9 VT is enough for the gain, and the gain is highest when cold.
+     - Extracted core, 3.3 V: 0.178 V at slow_cold, -40 C (9.1 VT) to 0.349 V at fast_hot, 125 C. Cold gain
+       at slow_cold, -40 C: 19.39 dB on the schematic, the highest of that corner. An ideal tanh pair at
+       9.1 VT loses 0.19 dB against a square LO. The noise estimate is 24.6 dB at slow_cold and 25.7 dB at
+       tt, but it freezes the quad and cannot see noise during the crossings, so it does not settle the
+       noise side.
+   * - C4
+     - low
+     - The best isolation samples (103 dB, 0.77 uV of LO at the RF port) looked limited by vntol.
+     - The isolation_floor bench runs the nominal chain at the sign-off's tolerances and again at
+       reltol 1e-6, vntol 1e-9, abstol 1e-15, chgtol 1e-18 and a 0.5 ps step, and splits the floor into the
+       solver's and the detector's parts. It runs outside CI (``make isolation-floor``).
+     - Schematic, tt, 27 C, 3.3 V: nominal 115.9 dB at both tolerances, the solver floor 0.52 nV (167 dB),
+       the detector floor 0.15 uV (117 dB) from the window's end points. The best sample sits 14 dB above
+       the detector floor, the limit 80 dB below it. The detector is left as signed off.
+
+The plan of the drawn core was reviewed once more before drawing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - #
+     - severity
+     - failing case
+     - fix as built
+     - shown by
+   * - D1
+     - high
+     - Probes inside a nested core name nothing once it is extracted, so every conversion and vce point
+       would be voided.
+     - mixer_core is one flat subcircuit holding the input stage's and the quad's devices under section
+       labels. The benches probe xdut.xcore.NET and @q.xdut.xcore.xq5.qnpn13g2[ic].
+     - conversion and vce benches on the extracted core at every corner: every probe resolves, Q5 0.366 mA
+       and Q7 0.372 mA at tt, 27 C (schematic 0.366 and 0.371 mA). The flat schematic gave every tt figure
+       of the chain unchanged (``make tt``).
+   * - D2
+     - medium
+     - The estimated loads of wires outside the core would vanish with the drawing, and S11 would read about
+       1.8 dB better than the silicon.
+     - The pad and its wire on rf (35 fF), the IF routes (30 fF each) and the LO routes (15 fF each) sit in
+       comet_mixer.spice. The core's own estimates went once it was drawn.
+     - doc/layout.md compares the extracted capacitance with the estimates it replaced (rf 30.6 fF against
+       25 fF, a 19.6 fF and b 19.8 fF against 20 fF). S11 at tt, 27 C: -14.8 dB on the extracted core,
+       -14.2 dB on the schematic.
+   * - D3
+     - medium
+     - The DC-block MIM was netlisted top plate first on rf, the other way round from the drawing.
+     - ``xcdc x_in rf cap_cmim``, bottom plate on the pin. The LO buffer's input blocks now put the bottom
+       plate on the pin and its coupling MIMs put it on the buffer's collector.
+     - LVS of mixer_core matches (26 devices, 11 ports).
+   * - D4
+     - medium
+     - Only S11 was bound to the extracted core. Without the layout key, the other chain rows would pass on
+       a core that had lost its wire loads.
+     - signoff/cells.toml holds [library] and the core's [[cell]] with its layout key, and both
+       configurations include it. .ci/run builds the GDS first.
+     - A missing GDS voids every chain run ("there is no file build/gds/mixer_core.gds", seen once when the
+       GDS was being rewritten during a run). The run folders' cells.spice hold the extracted core.
+   * - D5
+     - medium
+     - The loop bench never opened the CTAT loop.
+     - As C2.
+     - As C2.

@@ -21,63 +21,88 @@ a DC-coupled single-ended IF (DC to 100 MHz) into 1 kohm || 2 pF. The supply is 
 
 ## Results
 
-Every row of the specification, at the typical corner (tt, 27 C), from the schematic with estimated wire
-loads. No cell is drawn yet, so no figure comes from an extracted layout. Each figure comes from one run of
-`signoff run signoff/mixer.toml` (bench, corner and point named in the table); `make tt` repeats the tt runs.
+Every row of the specification, from one run of `signoff run signoff/mixer.toml -j 6` on the tree as committed
+(bench, corner and point named in the table). mixer_core is drawn (layout/mixer_core.tcl) and every bench of
+that run simulates its extracted netlist, with capacitance only. The bias, rail, LO buffer and IF amplifier
+stay schematics with estimated wire loads, and the wire loads outside the core sit in comet_mixer.spice. The
+sign-off's table therefore labels each figure "schematic", because not every block of the run is extracted.
+`make tt` repeats the tt runs.
 
-| row | limit | tt figure | status | bench and point |
-|---|---|---|---|---|
-| s11 | at most -10 dB | -14.2 dB | met at every corner (worst -12.4 dB) | s11, tt, 27 C, 3.0 and 3.6 V |
-| gain | at least 15 dB | 19.4 dB | met at every corner (worst 18.4 dB) | conversion, tt, 27 C, 3.3 V |
-| gain spread | at most 4 dB | 1.75 dB over all corners | met | gain and gain_peak rows |
-| lo_rf_isolation | at least 35 dB | 71.1 dB, worst of 10 samples | met at every corner (worst 69.9 dB) | isolation, tt, mismatch samples 1-10 |
-| vce_peak | at most 1.5 V | 1.378 V | met at every corner (worst 1.420 V) | vce, tt, 27 C, 3.6 V |
-| p1db | at least -16 dBm | not built | open: the model is later work | model |
-| model_agreement | within 1 dB | not built | open: the model is later work | model |
-| power | at most 40 mW | 27.0 mW | met | power, tt, 27 C, 3.3 V |
-| startup | at least 15 dB | 19.3 dB | met at every corner (worst 19.0 dB) | startup, tt, 27 C, 3.3 V |
-| function_tt | at least 15 dB | 19.4 dB | met | conversion, tt, 27 C, 3.3 V |
-| function | at least 15 dB | 19.4 dB | met at every corner (worst 19.2 dB) | conversion, each corner's own supply and temperature |
-| stability | at least 45 deg | 58.7 deg | met at every corner (worst 57.6 deg) | loop, tt, 27 C, 3.3 V |
-| iip3 (stretch) | at least -4 dBm | not built | open: the model is later work | model |
-| nf_ssb (stretch) | at most 15 dB | 25.7 dB (estimate) | missed | noise, tt, 27 C, 3.3 V |
+| row | limit | tt figure | status | netlist | bench and point |
+|---|---|---|---|---|---|
+| s11 | at most -10 dB | -14.8 dB | met at every corner (worst -13.15 dB) | extracted core | s11, tt, 27 C, 3.0 and 3.6 V |
+| gain | at least 15 dB | 19.39 dB | met at every corner (worst 18.37 dB) | extracted core | conversion, tt, 27 C, 3.3 V |
+| gain spread | at most 4 dB | 1.72 dB over all corners | met | extracted core | gain and gain_peak rows |
+| lo_rf_isolation | at least 35 dB | 66.0 dB, worst of 10 samples | met at every corner (worst 64.2 dB) | extracted core | isolation, tt, mismatch samples 1-10 |
+| vce_peak | at most 1.5 V | 1.378 V | met at every corner (worst 1.419 V) | extracted core | vce, tt, 27 C, 3.6 V |
+| p1db | at least -16 dBm | not built | open: the model is later work | model | model |
+| model_agreement | within 1 dB | not built | open: the model is later work | model | model |
+| power | at most 40 mW | 27.0 mW | met | extracted core | power, tt, 27 C, 3.3 V |
+| startup | at least 15 dB | 19.31 dB | met at every corner (worst 19.05 dB) | extracted core | startup, tt, 27 C, 3.3 V |
+| function_tt | at least 15 dB | 19.39 dB | met | extracted core | conversion, tt, 27 C, 3.3 V |
+| function | at least 15 dB | 19.39 dB | met at every corner (worst 19.15 dB) | extracted core | conversion, each corner's own supply and temperature |
+| stability | at least 45 deg | 58.7 deg | met at every corner (worst 57.6 deg) | extracted core | loop, tt, 27 C, 3.3 V |
+| iip3 (stretch) | at least -4 dBm | not built | open: the model is later work | model | model |
+| nf_ssb (stretch) | at most 15 dB | 25.7 dB (estimate) | missed (24.6 to 26.5 dB) | extracted core | noise, tt, 27 C, 3.3 V |
+
+The drawn core has a configuration of its own, signoff/mixer_core.toml, from
+`signoff run signoff/mixer_core.toml -j 6`: DRC clean (the kit's KLayout deck), LVS matched, capacitance
+extracted, and the layout fault caught. Its S11 row is open, because the s11 bench runs the whole chain and
+the other blocks are not drawn. The same S11 on the extracted core is -14.8 dB at tt, 27 C and -13.15 dB at
+worst. The core is 187.7 x 93.2 um (17,529 um2, reported only). doc/layout.md has the floorplan, the
+matching and the extracted capacitance against the estimates it replaced.
 
 The project adds its own rows in signoff/mixer.toml:
 
-| row | limit | tt figure | status | bench and point |
-|---|---|---|---|---|
-| if_flatness | at most 0.2 dB | 0.03 dB | met at every corner | if_path, tt, 27 C, 3.3 V |
-| if_gain | within 0.3 dB | -0.07 dB | met at every corner | if_path, tt, 27 C, 3.3 V |
-| if_input_cm | 1.9 to 2.45 V | 2.17 V | met at every corner (2.05 to 2.24 V) | conversion, tt, 27 C, 3.3 V |
-| quad_trough | at least 20 uA | 3.4 uA | missed (-0.7 uA at -40 C) | vce, tt, 27 C, 3.6 V |
+| row | limit | tt figure | status | netlist | bench and point |
+|---|---|---|---|---|---|
+| if_flatness | at most 0.2 dB | 0.03 dB | met at every corner (worst 0.08 dB) | schematic | if_path, tt, 27 C, 3.3 V |
+| if_gain | within 0.3 dB | -0.07 dB | met at every corner | schematic | if_path, tt, 27 C, 3.3 V |
+| if_input_cm | 1.9 to 2.45 V | 2.17 V | met at every corner (2.05 to 2.25 V) | extracted core | conversion, tt, 27 C, 3.3 V |
+| compression | at least -1 dB | -0.07 dB | met at every corner (-0.20 to +0.17 dB) | extracted core | compression, tt, 27 C, 3.0 V |
+| quad_trough | at least 20 uA | 4.8 uA | missed (0.23 uA at slow_cold, -40 C) | extracted core | vce, tt, 27 C, 3.6 V |
 
-Open items, with their figures or reasons, are listed in signoff/pending, which CI prints. The corner figures
-above come from the same sign-off run; the crossings outside the three corners have not been run yet.
+Beside these rows the benches print figures that no row judges, at tt, 27 C: the LO drive at the quad bases
+(0.251 V peak differential at 3.3 V, 0.178 V at slow_cold, -40 C and 0.349 V at fast_hot, 125 C), the feed
+margin of Q5 and Q7 above the injection (46 uA at 3.6 V, 8.3 uA at slow_cold, -40 C), and the margins of the
+rail's loop (79.0 deg) and the bias's CTAT loop (79.3 deg), which the stability row takes with the IF
+amplifier's.
+
+Open items, with their figures or reasons, are listed in signoff/pending, which CI prints. The crossings of
+process, passives, supply and temperature outside the three corners are run by `make crossings`, outside CI,
+and doc/crossings.md holds their figures. Every row is met there except quad_trough.
 
 ## Set-up and use
 
-The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with OSDI, tclsh 8.6 and `signoff`, the
-project's sign-off tool. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
-that everything that failed is on the pending list.
+The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with OSDI, Magic, KLayout, netgen,
+tclsh 8.6 and `signoff`, the project's sign-off tool. Its last line is the verdict, and only SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ```
-make tt      # the whole chain at the typical corner, every bench, figures printed
-make test    # the project's own tests
+make tt               # the core's GDS, then the whole chain at the typical corner, every bench, figures printed
+make test             # the project's own tests
+make layout           # build/gds/mixer_core.gds from layout/mixer_core.tcl
+make signoff          # both configurations, the drawn core's and the chain's
+make crossings        # the blocks' shortest benches at the corner crossings, outside CI
+make isolation-floor  # the isolation bench's numerical floor, outside CI
+make png              # redraws doc/mixer_core_layout.png
 ```
 
 `make tt` exits non-zero while a row that it runs is missed; today that is quad_trough from the vce bench.
-`make signoff` runs the whole sign-off (about 8 minutes on 8 cores), and `.ci/run` runs the tests, the
-sign-off and prints the open items.
+`.ci/run` runs the tests, builds the layout, runs `signoff run` on every configuration in signoff/ and prints
+the open items.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
-| cells | one SPICE subcircuit a block: input_stage, quad, mixer_core, lo_buffer, bias, rail, if_amp, comet_mixer |
-| benches | ngspice decks, one for each row of the specification and for the IF path |
-| signoff | the configuration, the locked limits (an equal copy) and the pending list |
+| cells | one SPICE subcircuit a block: mixer_core (input stage and quad, flat), lo_buffer, bias, rail, if_amp, comet_mixer |
+| layout | the Magic script that draws mixer_core, and the one that plots it |
+| benches | ngspice decks, one for each row of the specification, the IF path, compression and the isolation floor |
+| signoff | the configurations, the cells they share, the locked limits (equal copies) and the pending list |
+| crossings | the corner crossings, a configuration that CI does not run |
 | tests | netlist and deck checks, planted faults and their cases |
-| doc | the design review table and the design failures |
+| doc | the design review table, the design failures, the layout notes and the crossings |
 
 ## Ports
 

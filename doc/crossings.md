@@ -3,8 +3,8 @@
 The sign-off corners move process, passives, supply and temperature together: tt, slow_cold (ss with wcs
 resistors, capacitors and HBTs, 3.0 V, -40 C) and fast_hot (ff with bcs, 3.6 V, 125 C). The specification's
 ranges also allow the crossings of these, and we run each block's shortest bench at them once, outside CI.
-Every figure here comes from the schematic with estimated wire loads. No cell is drawn yet, so no figure
-comes from an extracted layout.
+The first pass below ran on the schematic with estimated wire loads, before mixer_core was drawn. The last
+section repeats it with the core extracted and the CTAT loop broken, as `make crossings` runs it now.
 
 | crossing | MOS | res, cap, hbt | vdd | temp |
 |---|---|---|---|---|
@@ -31,7 +31,7 @@ outside signoff/, so CI does not run it, and `signoff validate crossings/crossin
 | C | `signoff sim crossings/crossings.toml s11 vce conversion startup loop if_path --corner ss_bcs --at vdd=3.0,3.6 --at temp=-40,125 --out build/crossings/ss_bcs -j 2` |
 | D | `signoff sim crossings/crossings.toml s11 vce conversion startup loop if_path --corner ff_wcs --at vdd=3.0,3.6 --at temp=-40,125 --out build/crossings/ff_wcs -j 2` |
 
-`make crossings` exits non-zero today because quad_trough misses at every crossing. The `--at` options take
+`make crossings` exits non-zero today because quad_trough misses at the crossings. The `--at` options take
 the place of each row's own supply and temperature list. The vce bench therefore
 runs at the crossing's supply, including 3.0 V, although the vce_peak and quad_trough rows are defined at
 3.6 V only.
@@ -158,8 +158,34 @@ a copy) still takes the start-up row to -37.5 dB at all three corners with the n
 - The isolation bench, which needs ten mismatch samples at each point, and the power bench, whose row holds at
   tt, 3.3 V and 27 C only.
 - The noise bench (a stretch estimate) and the model, which is not built yet.
-- The bias's CTAT loop, because no bench breaks it yet (findings C2 and D5 of the design review). Its stability at the
-  crossings is not shown.
+- The bias's CTAT loop in the first pass, because no bench broke it then (findings C2 and D5 of the design
+  review). The second pass below covers it.
 - 27 C and 3.3 V at the crossings, and vce at 3.6 V for fast_hot_low, which at 3.6 V is the fast_hot sign-off
   corner.
-- The extracted mixer_core. It is not drawn yet.
+- The compression bench, which is a chain row rather than a block's shortest bench.
+
+## With the core extracted
+
+We ran `make crossings` again once mixer_core was drawn. The four commands are the same, and every bench now
+simulates the extracted core with the other blocks as schematics. The loop bench now holds the whole chain
+and breaks the bias's CTAT loop as well. Every row is met at every crossing except quad_trough.
+
+| row | limit | worst at the crossings | where |
+|---|---|---|---|
+| s11 | at most -10 dB | -13.15 dB | ff_wcs, 125 C, 3.0 V |
+| gain, function | at least 15 dB | 18.43 dB | ff_wcs, 125 C, 3.6 V |
+| gain_peak (stretch) | at most 40 dB | 20.06 dB | ss_bcs, -40 C, 3.0 V |
+| vce_peak | at most 1.5 V | 1.424 V | ff_wcs, 125 C, 3.6 V |
+| startup | at least 15 dB | 18.37 dB | ff_wcs, 125 C, 3.6 V |
+| stability | at least 45 deg | 56.5 deg (IF signal loop) | ss_bcs, -40 C, 3.0 V |
+| if_flatness | at most 0.2 dB | 0.110 dB | fast_hot_low |
+| if_gain | -0.3 to 0.3 dB | -0.093 dB | ss_bcs, 125 C, 3.0 V |
+| if_input_cm | 1.9 to 2.45 V | 2.048 V | ss_bcs, 125 C, 3.0 V |
+| quad_trough | at least 20 uA | 0.12 uA | ff_wcs, -40 C, 3.6 V, missed at seven of the ten points |
+
+The CTAT loop's margin lies between 76.9 and 80.8 deg at the ten points, and the rail's between 78.4 and
+81.3 deg. The LO drive at the quad bases runs from 0.178 V (slow_cold_high) to 0.349 V (fast_hot_low). The
+feed margin of Q5 and Q7 above the injection is 8.2 uA at ff_wcs, -40 C, and 8.3 uA at slow_cold_high, the
+least of the crossings. quad_trough meets its limit hot with bcs passives (23.3 to 23.6 uA) and misses cold
+everywhere and hot at ff_wcs (13.4 uA).
+

@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while building the first cut: what failed, the cause and the fix.
+Each entry is a failure met on the way: what failed, the cause and the fix.
 Figures name the run that gave them; "sandbox" means a plain ngspice deck run outside the sign-off.
 
 ## Input stage
@@ -57,3 +57,47 @@ Figures name the run that gave them; "sandbox" means a plain ngspice deck run ou
 - **The noise bench stopped with 'no data saved for Noise analysis'.** The transient's .save list applies to
   every analysis of the deck. The deck now clears it with `delete all` before the noise runs, and carries the
   transient's gain across plots in a control variable.
+- **The start-up bench stopped with 'Timestep too small' at a crossing (ff, wcs passives and HBTs, 125 C,
+  3.0 V).** With the default trtol of 7, ngspice stepped 0.58 ns and then 0.31 ns after the RF and LO turned on
+  at 12 us, and the next point never converged (at xq4, and at xq7 once the quad's self-heating was off in a
+  copy). The chain was settled and converts at that point (18.44 dB on the conversion bench). The deck now
+  sets `.options trtol=1`, which keeps the steps after the turn-on at 25 ps or less. That point gives
+  18.39 dB, and the sign-off corners give 19.33, 19.33 and 19.09 dB against 19.30, 19.28 and 19.01 dB before
+  (`signoff sim signoff/mixer.toml startup --corner tt,slow_cold,fast_hot -j 2`, schematic).
+- **The loop bench's IF signal loop read 0.7 dB of DC gain once the whole chain was added to the deck.** The
+  chain's output had been wired to if_out, the node of the standalone IF amplifier. It now drives its own
+  chain_out.
+- **The first break of the bias's CTAT loop read 16 dB at 1 Hz, rising to 107 dB at 3.2 kHz.** A 1 F, 1 ohm
+  high-pass left enough of the gate term to close a loop with over 100 dB of gain. The copy's corner is now
+  at 0.16 pHz (1e12 F with 1 ohm). A 1e12 ohm resistor in its place made the slow_cold operating point fail.
+- **At slow_cold the CTAT device's gm moved by 4.7e-7 between the operating point and the sweep.** The
+  residual loop of 0.11 tripped the deck's guard. The deck now reads gm again after the sweep, corrects for the
+  difference and fails only if gm moved by more than 1e-4.
+- **The fast_hot CTAT margin first read 437 degrees.** At 3.6 V the open loop starts at 180 degrees, because
+  the NMOS side of ctat_follow has a slightly negative DC conductance there. The phase at the crossing is now
+  brought into -360 to 0 degrees before the margin is taken. The cause of the sign change is not known; a
+  2 uA, 20 ns kick into ctat_follow at fast_hot, 3.6 V settles within 200 ns (sandbox).
+- **The first isolation_floor run was voided.** `if $curplot eq ...` is no string compare in ngspice. The deck
+  checks the point count instead.
+- **The isolation bench's LO reading has a floor of about 0.15 uV (117 dB).** Its mean counts both ends of the
+  window, so part of the 2 x LO at the RF port leaks into the LO bin. The solver's own floor is 0.52 nV
+  (`make isolation-floor`, tt, schematic). Not changed: the best sample sits 14 dB above this floor and the
+  limit 80 dB below it.
+
+## Layout
+
+- **LVS saw no device in the rppd resistors.** Magic writes rppd without the EXTBlock layer (111/0). The script
+  writes a small GDS of EXTBlock boxes, reads it read-only and places one over each rppd. Magic first refused
+  that GDS ("Unexpected record type") because the record length left out the 4-byte header.
+- **LVS: three PMOS bodies missing from port vdd.** The vdd bus stopped 0.05 um short of the tap ring's via
+  stack, so the n-well floated. The bus now reaches it.
+- **LVS: the 2 pF bypass's bottom plate missing from port vss.** The plate was tied to nothing. A via stack and
+  a Metal5 tab join it to the input row's ring.
+- **LVS: the schematic held ideal elements.** The core's cparasitic loads were still in mixer_core.spice. A
+  drawn cell loses them, so they were removed.
+- **DRC M2.d on the 0.5 um dummy rppd pads and M1.b where the R1/R2 dummy tie met the ring.** Metal2 is laid
+  over each dummy pad, and the tie runs across the whole ring.
+- **Extraction left the R1/R2 dummies on a net of their own.** The tie ended inside the ring; LVS still matched
+  because shorted dummies are dropped. The tie now crosses the full ring width.
+- **Magic's `plot pnm` under `-dnull` drew only contact marks.** No display styles are loaded without a
+  display. `make png` runs Magic with `-d XR` under xvfb-run.
