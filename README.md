@@ -66,7 +66,9 @@ Beside these rows the benches print figures that no row judges, at tt, 27 C: the
 (0.251 V peak differential at 3.3 V, 0.178 V at slow_cold, -40 C and 0.349 V at fast_hot, 125 C), the feed
 margin of Q5 and Q7 above the injection (46 uA at 3.6 V, 8.3 uA at slow_cold, -40 C), and the margins of the
 rail's loop (79.0 deg) and the bias's CTAT loop (79.3 deg), which the stability row takes with the IF
-amplifier's.
+amplifier's. The isolation bench reads down to about 117 dB, where the end points of its window leak twice
+the LO frequency into the LO bin, and the solver's own floor is near 167 dB (`make isolation-floor`, tt,
+27 C, 3.3 V, schematic), so every isolation figure above lies well clear of both.
 
 Open items, with their figures or reasons, are listed in signoff/pending, which CI prints. The crossings of
 process, passives, supply and temperature outside the three corners are run by `make crossings`, outside CI,
