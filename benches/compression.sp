@@ -1,22 +1,11 @@
 * gain compression of the chain, conversion gain at -16 dBm less that at -30 dBm, LO -12 dBm a side
 .include chain.inc
 .param vdd=3.3
-.param prf=-30 plo=-12
-.param arf={sqrt(8*50*1e-3*10**(prf/10))}
-.param alo={sqrt(8*50*1e-3*10**(plo/10))}
 
 vdd vdd 0 {vdd}
 xdut vdd 0 rf lop lon if_out comet_mixer
 
-* PORTS
-vrf rfs 0 dc 0 sin(0 {arf} 5.8g)
-rrf rfs rf 50
-vlop lops 0 dc 0 sin(0 {alo} 5.7g)
-rlop lops lop 50
-vlon lons 0 dc 0 sin(0 {-alo} 5.7g)
-rlon lons lon 50
-rload if_out 0 1k
-cload if_out 0 2p
+.include ports.inc
 
 * One IF period, 58 RF and 57 LO cycles, after 30 ns of settling
 .tran 1p 40n 30n 2p
@@ -36,12 +25,9 @@ if stop lt 39.99e-9
   echo "error: the -30 dBm transient stopped early"
   quit 1
 end
-let if_i = 2*mean(v(if_out)*cos(2*pi*1e8*t))
-let if_q = 2*mean(v(if_out)*sin(2*pi*1e8*t))
-let rf_i = 2*mean(v(rf)*cos(2*pi*5.8e9*t))
-let rf_q = 2*mean(v(rf)*sin(2*pi*5.8e9*t))
-let rf_small = sqrt(rf_i^2 + rf_q^2)
-let gain_small_db = db(sqrt(if_i^2 + if_q^2)/rf_small)
+.include gain.inc
+let rf_small = rf_amplitude
+let gain_small_db = gain_db
 print gain_small_db
 set gain_small = "$&gain_small_db"
 set rf_small = "$&rf_small"
@@ -59,12 +45,9 @@ if stop lt 39.99e-9
   echo "error: the -16 dBm transient stopped early"
   quit 1
 end
-let if_i = 2*mean(v(if_out)*cos(2*pi*1e8*t))
-let if_q = 2*mean(v(if_out)*sin(2*pi*1e8*t))
-let rf_i = 2*mean(v(rf)*cos(2*pi*5.8e9*t))
-let rf_q = 2*mean(v(rf)*sin(2*pi*5.8e9*t))
-let rf_large = sqrt(rf_i^2 + rf_q^2)
-let gain_large_db = db(sqrt(if_i^2 + if_q^2)/rf_large)
+.include gain.inc
+let rf_large = rf_amplitude
+let gain_large_db = gain_db
 
 * A stale plot or a parameter that did not take leaves the drive where it was.
 let rise_db = db(rf_large/$rf_small)

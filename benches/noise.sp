@@ -1,21 +1,11 @@
 * SSB noise figure estimate: .noise with the quad frozen in each state, gain from a running chain
 .include chain.inc
 .param vdd=3.3
-.param prf=-30 plo=-12
-.param arf={sqrt(8*50*1e-3*10**(prf/10))}
-.param alo={sqrt(8*50*1e-3*10**(plo/10))}
 
 * RUNNING CHAIN, for the conversion gain from the source EMF
 vdd vdd 0 {vdd}
 xdut vdd 0 rf lop lon if_out comet_mixer
-vrf rfs 0 dc 0 sin(0 {arf} 5.8g)
-rrf rfs rf 50
-vlop lops 0 dc 0 sin(0 {alo} 5.7g)
-rlop lops lop 50
-vlon lons 0 dc 0 sin(0 {-alo} 5.7g)
-rlon lons lon 50
-rload if_out 0 1k
-cload if_out 0 2p
+.include ports.inc
 
 * FROZEN CHAIN
 * The LO buffer is replaced by a DC split of the quad bases, so its own noise is left out.
@@ -37,18 +27,16 @@ rloadf if_outf 0 1k
 cloadf if_outf 0 2p
 
 .tran 1p 40n 30n 2p
-.save v(if_out) v(rfs)
+.save v(if_out) v(rf) v(rfs)
 
 .control
 set num_threads=1
 run
-linearize v(if_out) v(rfs)
-let t = time
-let if_i = 2*mean(v(if_out)*cos(2*pi*1e8*t))
-let if_q = 2*mean(v(if_out)*sin(2*pi*1e8*t))
+linearize v(if_out) v(rf) v(rfs)
+.include gain.inc
 let emf_i = 2*mean(v(rfs)*cos(2*pi*5.8e9*t))
 let emf_q = 2*mean(v(rfs)*sin(2*pi*5.8e9*t))
-let gain_emf = sqrt(if_i^2 + if_q^2)/sqrt(emf_i^2 + emf_q^2)
+let gain_emf = if_amplitude/sqrt(emf_i^2 + emf_q^2)
 set gain_value = "$&gain_emf"
 
 * FROZEN STATES

@@ -5,18 +5,14 @@
 vdd vdd 0 {vdd}
 xdut vdd 0 rf lop lon if_out comet_mixer
 
-* PORTS
-vsrc src 0 dc 0 ac 1
-rsrc src rf 50
-rlop lop 0 50
-rlon lon 0 50
-rload if_out 0 1k
-cload if_out 0 2p
+* PORTS, LO terminated
+.include ports.inc
+.param rf_on=0 lo_on=0 rf_ac=1
 
 .control
 set num_threads=1
 ac lin 31 5e9 6.5e9
-let zin = 50*v(rf)/(v(src) - v(rf))
+let zin = 50*v(rf)/(v(rfs) - v(rf))
 let s11 = db(abs((zin - 50)/(zin + 50)))
 let s11_max_db = vecmax(s11)
 print s11_max_db

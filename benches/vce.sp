@@ -1,22 +1,12 @@
 * peak collector-emitter voltage of every npn13G2, LO on, RF -16 dBm
 .include chain.inc
 .param vdd=3.6
-.param prf=-16 plo=-12
-.param arf={sqrt(8*50*1e-3*10**(prf/10))}
-.param alo={sqrt(8*50*1e-3*10**(plo/10))}
 
 vdd vdd 0 {vdd}
 xdut vdd 0 rf lop lon if_out comet_mixer
 
-* PORTS
-vrf rfs 0 dc 0 sin(0 {arf} 5.8g)
-rrf rfs rf 50
-vlop lops 0 dc 0 sin(0 {alo} 5.7g)
-rlop lops lop 50
-vlon lons 0 dc 0 sin(0 {-alo} 5.7g)
-rlon lons lon 50
-rload if_out 0 1k
-cload if_out 0 2p
+.include ports.inc
+.param prf=-16
 
 * One IF period after 30 ns of settling
 .tran 1p 40n 30n 2p
