@@ -4,7 +4,7 @@ TYPICAL := --corner tt --at temp=27
 export PDK_ROOT ?= /opt/pdk
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: tt test signoff pending lock layout png crossings isolation-floor
+.PHONY: tt test signoff pending lock layout png crossings isolation-floor plots
 
 # The chain at the typical corner, every bench, figures printed
 tt: layout
@@ -53,3 +53,12 @@ crossings: layout
 # Outside the sign-off: the nominal chain at tight tolerances
 isolation-floor: layout
 	$(SIGNOFF) sim $(CONFIG) isolation_floor $(TYPICAL) --at vdd=3.3 --out build/isolation-floor -j 2
+
+# PLOTS
+# The datasheet's PNGs from one finished sign-off run; PLOTS picks some of them.
+PLOT_RUN ?= build/signoff/mixer
+PLOTS ?= gain s11 compression
+plots:
+	command -v gnuplot > /dev/null || \
+		{ apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq gnuplot-nox; }
+	tclsh doc/plots.tcl $(PLOT_RUN) $(PLOTS)

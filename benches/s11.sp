@@ -16,5 +16,6 @@ let zin = 50*v(rf)/(v(rfs) - v(rf))
 let s11 = db(abs((zin - 50)/(zin + 50)))
 let s11_max_db = vecmax(s11)
 print s11_max_db
+wrdata s11_curve.txt s11
 .endc
 .end
