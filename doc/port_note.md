@@ -1,0 +1,152 @@
+# Port note
+
+comet-mixer is a port of the SiGe micromixer described in "A SiGe Micromixer for 2.4/5.2/5.7-GHz Multiband
+WLAN Applications" (Microwave and Optical Technology Letters, vol. 41, 2004). The original was built in a
+0.8 um SiGe BiCMOS process and measured on wafer at 3.3 V (Section 3). We keep its signal path: the
+single-to-differential input stage of Q5, Q6 and Q7 with series resistors R1 and R2, current injection into
+the quad, a CMOS amplifier that turns the differential IF into a single-ended one, a 100 MHz IF and a -9 dBm
+LO (Sections 2 and 3). The port targets one band at 5.8 GHz, a 3.0 to 3.6 V supply and -40 to 125 C in IHP
+SG13G2, and most of the changes below follow from that range.
+
+## Input stage
+
+The input stage keeps the original's topology and its resistive match, where each branch is its series
+resistor plus 1/gm. The article uses R1 = R2 = 24 ohm with 1/gm = 69 ohm (Section 2). We count the npn13G2's
+own emitter resistance (about 7 ohm at Nx=4) and r_B/beta (about 3 ohm) in each 100 ohm branch, so R1 is
+2.5 squares of rsil (17.5 ohm typical). Q6 and Q7 carry matched emitter resistors Re (7.7 ohm) to even out the
+mirror, and R2 = R1 - Re. Q5's base has a 2 pF MIM to ground, fed from vcb through about 1 kohm of rppd,
+and the rf pin has a 4 pF MIM DC block. The branch current is PTAT, so 1/gm stays near 70 ohm over
+temperature.
+
+## Supply and headroom
+
+The original ran from 3.3 V alone. Our supply spans 3.0 to 3.6 V, and every npn13G2 must stay at or below
+1.5 V collector-emitter, the specification's limit. Q7 sits under the quad, and its Vce is the quad emitter
+level plus the LO ripple at A and B. Q5 needs about 0.36 V of Vce to keep its base-collector junction below
+0.5 V forward. By hand calculation this leaves a window of 50 to 70 mV at -40 C for the quad emitter level,
+so that level must track Vbe with a flat offset (see Bias).
+
+The quad and LO loads hang from a 2.6 V rail rather than from vdd. With the loads on vdd, the 0.6 V supply
+range would move every quad collector by 0.6 V, which this window cannot take. The sg13_hv MOS devices take
+the rest of vdd: the injection sources, the rail's pass device, the bias mirrors and the IF amplifier. The
+highest Vce of any npn13G2 is 1.419 V (vce bench, slow_cold, 125 C, 3.6 V, RF at -16 dBm, extracted core).
+
+## Bias
+
+The article does not describe its bias network. Ours is a constant-gm PTAT core, with the delta-Vbe of a
+unit and an 8x npn13G2 across an rppd resistor, 10 uA a branch at 27 C, and cascoded sg13_hv PMOS mirrors.
+A weak PMOS pull-up (below 1 uA) kicks the core out of its zero-current state, and the core's own NMOS
+mirror then shuts the kick off. The startup row shows the chain converting after a 10 us supply ramp
+(19.05 dB worst, fast_hot, extracted core).
+
+The signal path runs on PTAT currents, so gm holds over temperature. Q5 carries 0.259 mA at slow_cold, -40 C,
+0.366 mA at tt, 27 C and 0.540 mA at fast_hot, 125 C (conversion bench, each corner's own supply, extracted
+core). A Vbe-over-rppd CTAT current, held by a local loop, is added to PTAT units to give a temperature-flat
+current. That flat current sets vref (1.30 V), the level shifts and the IF output level.
+
+Three replicas set the bias voltages.
+
+- vcb comes from a quarter-scale copy of the Q5, R1, R2, Q6 and Re stack (one Nx=1 device for each Nx=4
+  device, four resistors in series for each one), so it tracks both Vbe drops and the PTAT current. A fixed
+  vcb cut the diode branch off at -40 C on an early block bench (doc/failures.md).
+- vqb is Vbe(quad) + Vbe(Q7) + 0.40 V, where the 0.40 V is the flat current in rppd. A PTAT offset would
+  reach 0.57 V at 125 C and put Q7 at 1.6 V.
+- vlob is one Vbe plus 1.20 V of flat drop. It biases the LO pair's bases through their 50 ohm
+  terminations.
+
+vqb and vlob are driven by PMOS followers whose gate-source voltage is cancelled by a replica follower.
+The rail is an LDO with a 240/0.45 um sg13_hv PMOS pass device and an NMOS-input error amplifier. It holds
+vcc at twice vref with an rppd divider of equal halves, and has 38 pF of MIM decoupling. The pass device is
+sized for ss, 125 C, 3.0 V and 3.5 mA of load, where it is weakest.
+
+## Resistors
+
+The article does not name its resistor types. We use two of the kit's.
+
+- rsil (7 ohm/sq, about +3100 ppm/K) for R1, R2, Re, their copies in the vcb replica and the 50 ohm LO
+  terminations. Its low sheet resistance keeps these small resistors short and adds little capacitance at
+  the rf pin. The replica uses the same rsil, so vcb follows the branch drops.
+- rppd (260 ohm/sq, about +170 ppm/K) for the quad loads R_L (about 1 kohm), the LO buffer loads, the level
+  shifts, the bias and rail resistors and the IF amplifier's gain network. Its low tempco keeps the load
+  drop and the level shifts flat, and the IF gain is a ratio of matched rppd units.
+
+## Current injection
+
+The original feeds part of the input stage's DC current from two diode-connected transistors, Q8 and Q9, so
+the quad's current can drop and its loads Rx and Ry can grow (Section 2). We inject with sg13_hv PMOS on
+vdd, mirrored from the bias's 10 uA, three copies a side. That gives 30 uA into each of A and B, 8% of the
+branch (30.3 uA at tt, 27 C, 3.6 V, vce bench, extracted core). PMOS sources need no HBT headroom, which the
+window above has already spent.
+
+The injection is kept small because the class-AB input branch dips at large signal, and the review of the
+plan showed that 20% injection starves the quad at -16 dBm (R1 in doc/design_review.rst). The quad's trough
+current is still short of the 20 uA we aim for (row quad_trough, 4.8 uA at tt, 27 C and 0.23 uA at
+slow_cold, -40 C). The trough comes from the current that charges the emitter capacitance at the LO
+crossings, not from the injection, and the compression row holds the -16 dBm gain within 0.2 dB of the
+-30 dBm gain at every corner.
+
+## IF stage
+
+The original converts the differential IF to single-ended in a CMOS differential amplifier (Section 2). The
+companion upconverter in "A Monolithic 5.2-GHz Single-Ended Input and Single-Ended Output GaInP/GaAs HBT
+Upconversion Gilbert Mixer with Integrated Oscillator" does it with a passive LC current combiner (Section
+2). That works only near its resonance, and our IF reaches down to DC, so we keep an active stage.
+
+if_amp is an sg13_hv CMOS amplifier, an NMOS input pair with a folded cascode and a common-source NMOS
+output with a PMOS current source. An NMOS follower cannot reach the top of the output swing at 3.0 V. The
+amplifier is closed as a four-resistor difference amplifier of matched rppd units, with 0 dB of gain. The
+path is DC-coupled from the quad collectors to if_out, with no capacitor in it, and drives 1 kohm in
+parallel with 2 pF at 1.28 V DC (conversion bench, tt, 27 C, 3.3 V). The quad collectors sit at 2.05 to
+2.25 V over the corners, inside the amplifier's 1.9 to 2.45 V input range (row if_input_cm).
+
+The IF gain is -0.07 dB and its droop at 100 MHz is 0.03 dB at tt, 0.08 dB at worst (if_path bench,
+schematic, amplifier alone). The full 1 V peak swing at 100 MHz and 3.0 V is not reached yet (1 dB
+compression near 0.85 V peak at slow_cold in a block run, schematic).
+
+## LO buffer
+
+The original drives its quad through a single-to-differential stage of the same kind as the RF input
+(Section 2). Our LO arrives as two 50 ohm sources in antiphase at -12 dBm each (-9 dBm in total, the
+original's LO level), with on-chip 1 pF DC blocks and 50 ohm rsil terminations to vlob. A resistively
+loaded npn13G2 pair with about 200 ohm rppd loads on the rail and a 1.5 mA PTAT tail limits the LO and feeds
+the quad bases through 1 pF MIMs. The bases are biased from vqb through 2 kohm of rppd.
+
+The drive at the quad bases is PTAT so the switching stays alike cold and hot. It is 0.178 V peak
+differential at slow_cold, -40 C, 0.251 V at tt, 27 C and 0.349 V at fast_hot, 125 C (conversion bench,
+3.3 V, extracted core). 0.178 V is about 9 VT, and an ideal tanh pair at that drive loses about 0.2 dB
+against a square LO.
+
+## Figures
+
+The original's figures are the article's measurements (Section 3, LO -9 dBm, IF 100 MHz). Ours come from
+one run, `signoff run signoff/mixer.toml --out build/full-mixer`, in which mixer_core is simulated from its
+extracted layout (capacitance only) and the bias, rail, LO buffer and IF amplifier are schematics. The
+sign-off table labels these figures "schematic", because not every block is extracted.
+
+| figure | original, 0.8 um SiGe | comet-mixer | bench and point |
+|---|---|---|---|
+| RF and IF | 5.7 GHz to 100 MHz (also 2.4 and 5.2 GHz) | 5.8 GHz to 100 MHz | |
+| conversion gain | 25 dB at 5.7 GHz | 19.39 dB, 18.37 to 20.09 dB over all points | conversion, tt, 27 C, 3.3 V, and the gain row |
+| S11 | below -18 dB, DC to 20 GHz | -14.82 dB (highest over 5.0 to 6.5 GHz), -13.15 dB at the worst point | s11, tt, 27 C, and slow_cold, 125 C, 3.0 V |
+| input P1dB | -14 dBm | model, pending | model |
+| IIP3 | -6 dBm | model, pending | model |
+| SSB noise figure | not given | 25.7 dB (estimate), 24.6 to 26.5 dB over corners | noise, tt, 27 C, 3.3 V, quad frozen in each state |
+| LO-RF isolation | 47 dB at 5.7 GHz | 66.0 dB, 64.2 dB at the worst corner | isolation, worst of 10 mismatch samples, tt and fast_hot |
+| supply | 3.3 V | 3.0 to 3.6 V | |
+| power | not given | 27.0 mW (8.2 mA) | power, tt, 27 C, 3.3 V, LO on, RF off |
+| LO level | -9 dBm | -9 dBm (-12 dBm a side) | |
+
+All our figures above are from the extracted core except the model rows. The gain falls by 0.9 to 1.0 dB from
+-40 to 125 C at every corner and supply, and moves by less than 0.03 dB with the supply
+(doc/gain_temperature.png). P1dB and IIP3 will come from the Verilog-A model, fitted from transistor runs at
+each corner, and are not built yet. Until then the transistor chain's compression row is the nearest figure.
+Its gain at -16 dBm is within -0.20 to +0.17 dB of its gain at -30 dBm at 3.0 V and every corner and
+temperature (compression bench, extracted core).
+
+The gap in gain is not split here, because the article gives neither its load resistors nor its IF
+amplifier's gain. Ours follows from R_L of about 1 kohm on the 2.6 V rail and a 0 dB IF amplifier. Our S11
+is set mostly by the shunt capacitance at the pad, the DC block's bottom plate and the diode branch
+(doc/failures.md). Its curves over frequency are in doc/s11_frequency.png, from
+`signoff sim signoff/mixer.toml s11 --corner tt,slow_cold,fast_hot --out build/doc-s11 -j 2`, whose 18
+figures equal those of the full run. The noise estimate is dominated by the IF amplifier's output-level path
+and the bias current it copies (C5 in doc/design_review.rst, later work).
