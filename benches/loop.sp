@@ -1,4 +1,4 @@
-* loop gain of every feedback loop: the rail at its load extremes, the IF amplifier's two loops, the bias's CTAT loop
+* loop gain of every feedback loop: the rail at its load extremes, the IF amplifier's three loops, the bias's CTAT loop
 .include chain.inc
 .param vdd=3.3
 
@@ -48,8 +48,8 @@ Rload if_out 0 1k
 Cload if_out 0 2p
 
 * LOOP BREAKS
-* Each loop is broken at the gate of its input device (XM1, XMB), reached by its flattened node
-* name. A high-passed copy of the gate voltage cancels that gate's share of the drain current
+* Each loop is broken at the gate of its input device (XM1, XMLB, XMB), reached by its flattened
+* node name. A high-passed copy of the gate voltage cancels that gate's share of the drain current
 * and a test source of the same gm takes its place, so the operating point is untouched and the
 * gate voltage that comes back is the loop gain.
 Esignal signal_copy 0 xamp.neg 0 1
@@ -59,12 +59,19 @@ Gsignal_cancel xamp.fold_neg xamp.tail signal_ac 0 0
 Gsignal_test xamp.fold_neg xamp.tail signal_test 0 0
 Vsignal_test signal_test 0 dc 0 ac 0
 
-Elevel level_copy 0 xamp.sense 0 1
+Elevel level_copy 0 xamp.level 0 1
 Clevel level_copy level_ac 1
 Rlevel level_ac 0 1
-Glevel_cancel xamp.level_mirror xamp.level_tail level_ac 0 0
-Glevel_test xamp.level_mirror xamp.level_tail level_test 0 0
+Glevel_cancel xamp.level_drive xamp.level_tail level_ac 0 0
+Glevel_test xamp.level_drive xamp.level_tail level_test 0 0
 Vlevel_test level_test 0 dc 0 ac 0
+
+Ecurrent current_copy 0 xamp.sense 0 1
+Ccurrent current_copy current_ac 1
+Rcurrent current_ac 0 1
+Gcurrent_cancel xamp.vi_mirror xamp.vi_tail current_ac 0 0
+Gcurrent_test xamp.vi_mirror xamp.vi_tail current_test 0 0
+Vcurrent_test current_test 0 dc 0 ac 0
 
 * CTAT LOOP
 * The bias runs inside the whole chain, so its loads are the real ones. The loop is broken at the
@@ -97,13 +104,17 @@ print vcc_light_v vcc_heavy_v
 
 * IF AMPLIFIER LOOPS
 let gm_signal = @n.xamp.xm1.nsg13_hv_nmos[gm]
-let gm_level = @n.xamp.xmb.nsg13_hv_nmos[gm]
+let gm_level = @n.xamp.xmlb.nsg13_hv_nmos[gm]
+let gm_current = @n.xamp.xmb.nsg13_hv_nmos[gm]
 let gm_signal_cancel = -gm_signal
 let gm_level_cancel = -gm_level
+let gm_current_cancel = -gm_current
 alter @gsignal_cancel[gain] = gm_signal_cancel
 alter @gsignal_test[gain] = gm_signal
 alter @glevel_cancel[gain] = gm_level_cancel
 alter @glevel_test[gain] = gm_level
+alter @gcurrent_cancel[gain] = gm_current_cancel
+alter @gcurrent_test[gain] = gm_current
 
 * SIGNAL LOOP
 * A failed meas keeps its sentinel, and the deck then exits with an error.
@@ -138,7 +149,7 @@ set signal_margin = "$&signal_margin_deg"
 alter vsignal_test ac = 0
 alter vlevel_test ac = 1
 ac dec 40 1k 10g
-let level_loop = -v(xamp.sense)
+let level_loop = -v(xamp.level)
 let level_db = db(level_loop)
 let level_deg = 180/pi*cph(level_loop)
 let level_dc_db = -1e30
@@ -161,16 +172,45 @@ if level_cross_deg gt 1e29
 end
 let level_margin_deg = 180 + level_cross_deg
 print level_dc_db level_cross_hz level_margin_deg
+set level_margin = "$&level_margin_deg"
 
-let if_margin_deg = $signal_margin
-if level_margin_deg lt if_margin_deg
-  let if_margin_deg = level_margin_deg
+* OUTPUT CURRENT LOOP
+alter vlevel_test ac = 0
+alter vcurrent_test ac = 1
+ac dec 40 1k 10g
+let current_loop = -v(xamp.sense)
+let current_db = db(current_loop)
+let current_deg = 180/pi*cph(current_loop)
+let current_dc_db = -1e30
+let current_cross_hz = -1
+let current_cross_deg = 1e30
+meas ac current_dc_db find current_db at=1k
+meas ac current_cross_hz when current_db=0 fall=1
+meas ac current_cross_deg find current_deg when current_db=0 fall=1
+if current_dc_db lt 20
+  echo "error: output current loop gain missing or below 20 dB"
+  quit 1
+end
+if current_cross_hz le 0
+  echo "error: output current loop has no 0 dB crossing"
+  quit 1
+end
+if current_cross_deg gt 1e29
+  echo "error: output current loop phase missing"
+  quit 1
+end
+let current_margin_deg = 180 + current_cross_deg
+print current_dc_db current_cross_hz current_margin_deg
+
+let if_margin_deg = min($signal_margin, $level_margin)
+if current_margin_deg lt if_margin_deg
+  let if_margin_deg = current_margin_deg
 end
 print if_margin_deg
 set if_margin = "$&if_margin_deg"
 
 * RAIL LOOP
-alter vlevel_test ac = 0
+alter vcurrent_test ac = 0
 ac dec 20 10 10G
 let divider_light = v(xlight_return.feedback)/v(vcc_light_return)
 let divider_heavy = v(xheavy_return.feedback)/v(vcc_heavy_return)

@@ -40,14 +40,18 @@ let gain_emf = if_amplitude/sqrt(emf_i^2 + emf_q^2)
 set gain_value = "$&gain_emf"
 
 * FROZEN STATES
-* Noise takes the whole circuit, so the transient's save list is dropped first.
+* Noise takes the whole circuit, so the transient's save list is dropped first. Each state's
+* densities by device go to a text raw file in the run folder, which noise_contributors.tcl ranks.
 delete all
-noise v(if_outf) vsrcf lin 1 100meg 100meg
+set filetype=ascii
+noise v(if_outf) vsrcf lin 1 100meg 100meg 1
+write noise_state_a.raw
 let state_a = onoise_spectrum^2
 set state_value = "$&state_a"
 alter vpos dc = -0.2
 alter vneg dc = 0.2
-noise v(if_outf) vsrcf lin 1 100meg 100meg
+noise v(if_outf) vsrcf lin 1 100meg 100meg 1
+write noise_state_b.raw
 let state_b = onoise_spectrum^2
 
 * The source's noise reaches the IF from both sidebands; the signal from one.
@@ -55,6 +59,7 @@ let gain_emf = $gain_value
 let source_psd = 4*1.380649e-23*290*50*gain_emf^2
 let device_psd = ($state_value + state_b)/2
 let nf_ssb_db = 10*log10(2 + device_psd/source_psd)
-print gain_emf nf_ssb_db
+let output_nv = 1e9*sqrt(device_psd)
+print gain_emf output_nv nf_ssb_db
 .endc
 .end

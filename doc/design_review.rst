@@ -102,7 +102,8 @@ A second review of the plan found one more case.
        blocks are not drawn. Its item s11/schematic, on the extracted core, is -13.15 dB at worst.
 
 The review of the first cut read the landed cells at all three corners and found five more cases. C1 to C4
-are closed here; C5, the IF amplifier's level path, is later work.
+are closed here. C5, the IF amplifier's level path, is rebuilt, but its row on the level's spread is still
+missed.
 
 .. list-table::
    :header-rows: 1
@@ -153,6 +154,24 @@ are closed here; C5, the IF amplifier's level path, is later work.
      - Schematic, tt, 27 C, 3.3 V: nominal 115.9 dB at both tolerances, the solver floor 0.52 nV (167 dB),
        the detector floor 0.15 uV (117 dB) from the window's end points. The best sample sits 14 dB above
        the detector floor, the limit 80 dB below it. The detector is left as signed off.
+   * - C5
+     - medium
+     - At tt the frozen-state noise at if_out was 83 nV/rtHz at 100 MHz, about 53 of it from the level loop
+       and 54 from vref carried into the level current (nf_ssb 25.7 dB). Over 10 samples the IF output's
+       DC level spread by 38 mV sigma while the quad collectors differed by at most 6 mV.
+     - vref passes a 100 kohm, 9.6 pF filter in if_amp, and R2P returns to a level node that a follower
+       loop holds at the filtered vref, so no current enters the gain network and the IF stays DC-coupled.
+       The loop bench breaks the new loop at XMLB's gate. The noise bench ranks its five largest
+       contributors. Row if_level_sigma holds the level's sigma over 10 samples to 10 mV.
+     - Noise bench, extracted core: 27.1 nV/rtHz at tt, nf_ssb 16.1 dB at tt, 15.2 dB at slow_cold and
+       17.5 dB at fast_hot. The largest contributors at tt are Q7 and Q6 (10.4 and 10.1 nV/rtHz) and R2N,
+       R2P and R1P of the gain network (9.1, 9.0 and 7.6 nV/rtHz). Row if_level_sigma is missed: 25.6 mV
+       at tt (1.266 to 1.348 V), 20.8 mV at slow_cold and 33.8 mV at fast_hot (level bench, extracted
+       core). The spread left is vref's own (21.8 mV at tt, most of it from the PTAT core's HBTs) and the
+       signal amplifier's offset (13.5 mV at the output). The new loop adds 1.3 mV. Row stability: level
+       loop 77.0 to 77.5 deg with its crossing near 6.5 MHz, the loop of the output source's current
+       80.2 to 88.8 deg, the signal loop 59.1 to 61.7 deg. if_flatness 0.09 dB and if_gain -0.04 dB at
+       worst.
 
 The plan of the drawn core was reviewed once more before drawing.
 

@@ -96,5 +96,7 @@ foreach patch [glob -nocomplain [file join $root tests faults *.patch]] {
     }
 }
 
+source [file join $root tests noise_contributors.tcl]
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

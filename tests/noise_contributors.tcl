@@ -1,0 +1,75 @@
+# NOISE CONTRIBUTORS
+source [file join $root benches noise_contributors.tcl]
+
+proc case {name} {
+    global root
+    return [file join $root tests cases $name]
+}
+
+test "noise contributors: known answer over two states" {
+    set states {}
+    foreach state {a b} {
+        lappend states [contributors::device_psd [contributors::read_raw [case noise_state_$state.txt]]]
+    }
+    set top [contributors::largest [contributors::average $states] 5]
+    set devices [lmap pair $top {lindex $pair 0}]
+    expect {$devices eq {xamp.xm1 xamp.xr1 rload xcore.xq7}} "got: $top"
+
+    # 1 and 7 nV give 5 nV in power; a mean of amplitudes would give 4, a sum 7.07
+    set expected {5.0 4.0 2.0 2.0}
+    foreach pair $top value $expected {
+        expect {abs([lindex $pair 1] - $value) < 1e-6} "[lindex $pair 0]: [lindex $pair 1] nV, not $value"
+    }
+}
+
+test "noise contributors: sources are not counted as devices" {
+    set psd [contributors::device_psd [contributors::read_raw [case noise_state_a.txt]]]
+    expect {[lsort [dict keys $psd]] eq {rload xamp.xm1 xamp.xr1 xcore.xq7}} "got: [dict keys $psd]"
+}
+
+test "noise contributors: ranking does not depend on order" {
+    foreach psd [list [dict create small 1e-18 large 9e-18 middle 4e-18] \
+                      [dict create large 9e-18 middle 4e-18 small 1e-18]] {
+        set top [contributors::largest $psd 2]
+        expect {$top eq {{large 3.0} {middle 2.0}}} "got: $top"
+    }
+}
+
+test "noise contributors: bench entry prints the ranked devices" {
+    set folder [file join $root build tests noise_contributors]
+    file delete -force $folder
+    file mkdir $folder
+    foreach state {a b} {
+        file copy [case noise_state_$state.txt] [file join $folder noise_state_$state.raw]
+    }
+    set output [exec env SIGNOFF_DIR=$folder tclsh [file join $root benches noise_contributors.tcl]]
+    file delete -force $folder
+    set first [lindex [split $output \n] 0]
+    expect {$first eq "contributor_1_nv = 5 (xamp.xm1)"} "got: $output"
+    expect {[llength [split $output \n]] == 4} "got: $output"
+}
+
+foreach {name file pattern} {
+    "a missing file" noise_no_such_state.txt "*cannot read*"
+    "a truncated file" noise_truncated.txt "*values*"
+    "a garbled value" noise_garbled.txt "*garbled value*"
+    "a lost device total" noise_lost_device.txt "*onoise_spectrum*"
+} {
+    test "noise contributors: $name fails" {
+        set refused [catch {contributors::device_psd [contributors::read_raw [case $file]]} message]
+        expect {$refused} "passed"
+        expect {[string match $pattern $message]} "wrong error: $message"
+    }
+}
+
+test "noise contributors: states with different devices fail" {
+    set refused [catch {contributors::average [list [dict create a 1e-18 b 1e-18] [dict create a 1e-18 c 1e-18]]} message]
+    expect {$refused} "passed"
+}
+
+test "noise contributors: the bench entry fails without its files" {
+    set refused [catch {exec env SIGNOFF_DIR=[file join $root build no_such_folder] \
+        tclsh [file join $root benches noise_contributors.tcl]} message]
+    expect {$refused} "exited 0"
+    expect {[string match "*error: cannot read*" $message]} "got: $message"
+}

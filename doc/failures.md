@@ -51,6 +51,38 @@ Figures name the run that gave them; "sandbox" means a plain ngspice deck run ou
   dropped 1.8 dB at 0.6 V peak. The output source now runs from the flat vref/20 kohm current.
 - **The first loop break overstated the output-level loop's margin (115 instead of 81 degrees).** It cancelled
   the whole gate-source transconductance of the input device. Cancelling only the gate term fixed it.
+- **The output level path set most of the output noise.** At tt the frozen-state noise at if_out was
+  83 nV/rtHz at 100 MHz (nf_ssb 25.7 dB). The level was a current of four times vref/20 kohm into pos, so the
+  noise of vref (XPrefc, XPrefp, XRref) and of the loop that made the current (XMVI, XMA, XMB, XMPJ) reached
+  the output with unit gain. vref now passes a 100 kohm, 9.6 pF filter (corner near 170 kHz) inside if_amp,
+  and R2P returns to a level node that a follower loop holds at the filtered vref. The output noise is
+  27.1 nV/rtHz and nf_ssb 16.1 dB at tt (noise bench, extracted core).
+- **The IF output level spreads by more than 10 mV over mismatch, and the level path is not the cause.** The
+  old path read 1.261 to 1.311 V (sigma 17.2 mV) on the level bench at tt, the new one 1.266 to 1.348 V (sigma
+  25.6 mV), with the same ten seeds. Sandbox operating points over those samples split the spread: vref itself
+  21.8 mV, of which the PTAT core's HBTs (XQcore1 against XQcore2a to XQcore2h) give most, since vref spreads
+  by 8.0 mV with their mismatch off and by 19.9 mV with every bias MOS matched. The signal amplifier's input
+  offset is 6.8 mV (13.5 mV at the output, 19.3 mV over 30 samples of the amplifier alone), set by its L =
+  0.45 um devices (pair, fold PMOS and NMOS mirror), whose 3 nm length mismatch counts for as much as their
+  threshold mismatch. The old mirror ratio added 11.7 mV and its loop 2.8 mV, the new follower loop adds 1.3
+  mV, and the quad collectors differ by 3.1 mV. The old path's own errors ran against vref in these ten draws
+  (correlation -0.73), which is why it read lower. Not fixed: the row if_level_sigma stays missed until the
+  PTAT core's delta-Vbe and the amplifier's offset are made smaller, which lies in the bias and in the signal
+  path.
+- **The 100 MHz peak grew to 0.18 dB at fast_hot once XMPJ left pos.** Its drain (about 50 fF) had damped the
+  closed-loop peak. A 75 fF MIM on pos brought it back to 0.10 dB, but once the output source was raised for
+  the swing (below) the loop had more margin and the MIM gave 0.18 dB of droop at slow_cold, so it was
+  removed. Flatness is 0.03, 0.03 and 0.09 dB at tt, slow_cold and fast_hot (if_path bench).
+- **The level loop ran out of room at 3.0 V.** With a 40 um follower and 8 um / 4 um loads, the follower's
+  gate sat 0.35 V under vdd at slow_cold, and the level fell 12.8 mV short of vref at 125 C, 3.0 V. An 80 um
+  follower and 16 um / 2 um loads leave 0.45 V and keep the error within 2.6 mV at every corner, -40 and
+  125 C, 3.0 V (sandbox, if_amp alone).
+- **The swing at 3.0 V was short at the top.** A 1 V peak at 100 MHz into 1 kohm and 2 pF needs about 3.6 mA
+  from XMS at the crest, and the 3.3 mA source compressed by 1.1 dB at 0.83 V peak at slow_cold. XMNP now
+  sets 55 uA, so XMS carries 4.5 mA (1.2 mA more from vdd). At 3.0 V and about 1.0 V peak the compression
+  is 0.11 dB at tt, 0.48 dB at slow_cold and 0.11 dB at fast_hot, with the second harmonic at -24, -17.5
+  and -26 dB (sandbox, if_amp alone on ideal collector currents). The swing is now inside 1 dB compression,
+  but not linear at slow_cold.
 
 ## Benches
 
