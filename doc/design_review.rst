@@ -167,7 +167,8 @@ missed.
        17.5 dB at fast_hot. The largest contributors at tt are Q7 and Q6 (10.4 and 10.1 nV/rtHz) and R2N,
        R2P and R1P of the gain network (9.1, 9.0 and 7.6 nV/rtHz). Row if_level_sigma is missed: 25.6 mV
        at tt (1.266 to 1.348 V), 20.8 mV at slow_cold and 33.8 mV at fast_hot (level bench, extracted
-       core). The spread left is vref's own (21.8 mV at tt, most of it from the PTAT core's HBTs) and the
+       core), and 17.7 mV over 30 samples of another seed at tt, where the old path reads 21.4 mV. The
+       spread left is vref's own (21.8 mV at tt, most of it from the PTAT core's HBTs) and the
        signal amplifier's offset (13.5 mV at the output). The new loop adds 1.3 mV. Row stability: level
        loop 77.0 to 77.5 deg with its crossing near 6.5 MHz, the loop of the output source's current
        80.2 to 88.8 deg, the signal loop 59.1 to 61.7 deg. if_flatness 0.09 dB and if_gain -0.04 dB at

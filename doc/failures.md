@@ -62,13 +62,14 @@ Figures name the run that gave them; "sandbox" means a plain ngspice deck run ou
   25.6 mV), with the same ten seeds. Sandbox operating points over those samples split the spread: vref itself
   21.8 mV, of which the PTAT core's HBTs (XQcore1 against XQcore2a to XQcore2h) give most, since vref spreads
   by 8.0 mV with their mismatch off and by 19.9 mV with every bias MOS matched. The signal amplifier's input
-  offset is 6.8 mV (13.5 mV at the output, 19.3 mV over 30 samples of the amplifier alone), set by its L =
-  0.45 um devices (pair, fold PMOS and NMOS mirror), whose 3 nm length mismatch counts for as much as their
+  offset is 6.8 mV (13.5 mV at the output, 19.3 mV over 30 samples of the amplifier alone), set by its 0.45 um
+  long devices (pair, fold PMOS and NMOS mirror), whose 3 nm length mismatch counts for as much as their
   threshold mismatch. The old mirror ratio added 11.7 mV and its loop 2.8 mV, the new follower loop adds 1.3
   mV, and the quad collectors differ by 3.1 mV. The old path's own errors ran against vref in these ten draws
-  (correlation -0.73), which is why it read lower. Not fixed: the row if_level_sigma stays missed until the
-  PTAT core's delta-Vbe and the amplifier's offset are made smaller, which lies in the bias and in the signal
-  path.
+  (correlation -0.73), which is why it read lower there. Over 30 samples of another seed (seed 2, tt) the new
+  level spreads by 17.7 mV and the old one by 21.4 mV. Not fixed: the row if_level_sigma stays missed until
+  the PTAT core's delta-Vbe and the amplifier's offset are made smaller, which lies in the bias and in the
+  signal path.
 - **The 100 MHz peak grew to 0.18 dB at fast_hot once XMPJ left pos.** Its drain (about 50 fF) had damped the
   closed-loop peak. A 75 fF MIM on pos brought it back to 0.10 dB, but once the output source was raised for
   the swing (below) the loop had more margin and the MIM gave 0.18 dB of droop at slow_cold, so it was
