@@ -2,15 +2,81 @@
 
 * PTAT CORE
 * 10 uA a branch at 27 C
-XQcore1 core_base core_base vss vss npn13G2 Nx=1 $ unit emitter
-XQcore2a core_collector core_base core_emitter vss npn13G2 Nx=1 $ 8 x unit, one of eight
-XQcore2b core_collector core_base core_emitter vss npn13G2 Nx=1 $ 8 x unit
-XQcore2c core_collector core_base core_emitter vss npn13G2 Nx=1 $ 8 x unit
-XQcore2d core_collector core_base core_emitter vss npn13G2 Nx=1 $ 8 x unit
-XQcore2e core_collector core_base core_emitter vss npn13G2 Nx=1 $ 8 x unit
-XQcore2f core_collector core_base core_emitter vss npn13G2 Nx=1 $ 8 x unit
-XQcore2g core_collector core_base core_emitter vss npn13G2 Nx=1 $ 8 x unit
-XQcore2h core_collector core_base core_emitter vss npn13G2 Nx=1 $ 8 x unit
+* The kit draws one area factor per npn13G2 instance whatever its Nx, so a larger Nx leaves
+* the Vbe mismatch unchanged. The unit and the eight are therefore made of separate Nx=1
+* instances, 8 and 64, which cuts the delta-Vbe spread by sqrt(8).
+XQcore1a core_base core_base vss vss npn13G2 Nx=1 $ unit, one of 8 parts
+XQcore1b core_base core_base vss vss npn13G2 Nx=1 $ unit, one of 8 parts
+XQcore1c core_base core_base vss vss npn13G2 Nx=1 $ unit, one of 8 parts
+XQcore1d core_base core_base vss vss npn13G2 Nx=1 $ unit, one of 8 parts
+XQcore1e core_base core_base vss vss npn13G2 Nx=1 $ unit, one of 8 parts
+XQcore1f core_base core_base vss vss npn13G2 Nx=1 $ unit, one of 8 parts
+XQcore1g core_base core_base vss vss npn13G2 Nx=1 $ unit, one of 8 parts
+XQcore1h core_base core_base vss vss npn13G2 Nx=1 $ unit, one of 8 parts
+XQcore2a1 core_collector core_base core_emitter vss npn13G2 Nx=1 $ ratio side, one of 64 parts
+XQcore2a2 core_collector core_base core_emitter vss npn13G2 Nx=1 $ ratio side, one of 64 parts
+XQcore2a3 core_collector core_base core_emitter vss npn13G2 Nx=1 $ ratio side, one of 64 parts
+XQcore2a4 core_collector core_base core_emitter vss npn13G2 Nx=1 $ ratio side, one of 64 parts
+XQcore2a5 core_collector core_base core_emitter vss npn13G2 Nx=1 $ ratio side, one of 64 parts
+XQcore2a6 core_collector core_base core_emitter vss npn13G2 Nx=1 $ ratio side, one of 64 parts
+XQcore2a7 core_collector core_base core_emitter vss npn13G2 Nx=1 $ ratio side, one of 64 parts
+XQcore2a8 core_collector core_base core_emitter vss npn13G2 Nx=1 $ ratio side, one of 64 parts
+XQcore2b1 core_collector core_base core_emitter vss npn13G2 Nx=1 $ ratio side, one of 64 parts
+XQcore2b2 core_collector core_base core_emitter vss npn13G2 Nx=1 $ ratio side, one of 64 parts
+XQcore2b3 core_collector core_base core_emitter vss npn13G2 Nx=1 $ ratio side, one of 64 parts
+XQcore2b4 core_collector core_base core_emitter vss npn13G2 Nx=1 $ ratio side, one of 64 parts
+XQcore2b5 core_collector core_base core_emitter vss npn13G2 Nx=1 $ ratio side, one of 64 parts
+XQcore2b6 core_collector core_base core_emitter vss npn13G2 Nx=1 $ ratio side, one of 64 parts
+XQcore2b7 core_collector core_base core_emitter vss npn13G2 Nx=1 $ ratio side, one of 64 parts
+XQcore2b8 core_collector core_base core_emitter vss npn13G2 Nx=1 $ ratio side, one of 64 parts
+XQcore2c1 core_collector core_base core_emitter vss npn13G2 Nx=1 $ ratio side, one of 64 parts
+XQcore2c2 core_collector core_base core_emitter vss npn13G2 Nx=1 $ ratio side, one of 64 parts
+XQcore2c3 core_collector core_base core_emitter vss npn13G2 Nx=1 $ ratio side, one of 64 parts
+XQcore2c4 core_collector core_base core_emitter vss npn13G2 Nx=1 $ ratio side, one of 64 parts
+XQcore2c5 core_collector core_base core_emitter vss npn13G2 Nx=1 $ ratio side, one of 64 parts
+XQcore2c6 core_collector core_base core_emitter vss npn13G2 Nx=1 $ ratio side, one of 64 parts
+XQcore2c7 core_collector core_base core_emitter vss npn13G2 Nx=1 $ ratio side, one of 64 parts
+XQcore2c8 core_collector core_base core_emitter vss npn13G2 Nx=1 $ ratio side, one of 64 parts
+XQcore2d1 core_collector core_base core_emitter vss npn13G2 Nx=1 $ ratio side, one of 64 parts
+XQcore2d2 core_collector core_base core_emitter vss npn13G2 Nx=1 $ ratio side, one of 64 parts
+XQcore2d3 core_collector core_base core_emitter vss npn13G2 Nx=1 $ ratio side, one of 64 parts
+XQcore2d4 core_collector core_base core_emitter vss npn13G2 Nx=1 $ ratio side, one of 64 parts
+XQcore2d5 core_collector core_base core_emitter vss npn13G2 Nx=1 $ ratio side, one of 64 parts
+XQcore2d6 core_collector core_base core_emitter vss npn13G2 Nx=1 $ ratio side, one of 64 parts
+XQcore2d7 core_collector core_base core_emitter vss npn13G2 Nx=1 $ ratio side, one of 64 parts
+XQcore2d8 core_collector core_base core_emitter vss npn13G2 Nx=1 $ ratio side, one of 64 parts
+XQcore2e1 core_collector core_base core_emitter vss npn13G2 Nx=1 $ ratio side, one of 64 parts
+XQcore2e2 core_collector core_base core_emitter vss npn13G2 Nx=1 $ ratio side, one of 64 parts
+XQcore2e3 core_collector core_base core_emitter vss npn13G2 Nx=1 $ ratio side, one of 64 parts
+XQcore2e4 core_collector core_base core_emitter vss npn13G2 Nx=1 $ ratio side, one of 64 parts
+XQcore2e5 core_collector core_base core_emitter vss npn13G2 Nx=1 $ ratio side, one of 64 parts
+XQcore2e6 core_collector core_base core_emitter vss npn13G2 Nx=1 $ ratio side, one of 64 parts
+XQcore2e7 core_collector core_base core_emitter vss npn13G2 Nx=1 $ ratio side, one of 64 parts
+XQcore2e8 core_collector core_base core_emitter vss npn13G2 Nx=1 $ ratio side, one of 64 parts
+XQcore2f1 core_collector core_base core_emitter vss npn13G2 Nx=1 $ ratio side, one of 64 parts
+XQcore2f2 core_collector core_base core_emitter vss npn13G2 Nx=1 $ ratio side, one of 64 parts
+XQcore2f3 core_collector core_base core_emitter vss npn13G2 Nx=1 $ ratio side, one of 64 parts
+XQcore2f4 core_collector core_base core_emitter vss npn13G2 Nx=1 $ ratio side, one of 64 parts
+XQcore2f5 core_collector core_base core_emitter vss npn13G2 Nx=1 $ ratio side, one of 64 parts
+XQcore2f6 core_collector core_base core_emitter vss npn13G2 Nx=1 $ ratio side, one of 64 parts
+XQcore2f7 core_collector core_base core_emitter vss npn13G2 Nx=1 $ ratio side, one of 64 parts
+XQcore2f8 core_collector core_base core_emitter vss npn13G2 Nx=1 $ ratio side, one of 64 parts
+XQcore2g1 core_collector core_base core_emitter vss npn13G2 Nx=1 $ ratio side, one of 64 parts
+XQcore2g2 core_collector core_base core_emitter vss npn13G2 Nx=1 $ ratio side, one of 64 parts
+XQcore2g3 core_collector core_base core_emitter vss npn13G2 Nx=1 $ ratio side, one of 64 parts
+XQcore2g4 core_collector core_base core_emitter vss npn13G2 Nx=1 $ ratio side, one of 64 parts
+XQcore2g5 core_collector core_base core_emitter vss npn13G2 Nx=1 $ ratio side, one of 64 parts
+XQcore2g6 core_collector core_base core_emitter vss npn13G2 Nx=1 $ ratio side, one of 64 parts
+XQcore2g7 core_collector core_base core_emitter vss npn13G2 Nx=1 $ ratio side, one of 64 parts
+XQcore2g8 core_collector core_base core_emitter vss npn13G2 Nx=1 $ ratio side, one of 64 parts
+XQcore2h1 core_collector core_base core_emitter vss npn13G2 Nx=1 $ ratio side, one of 64 parts
+XQcore2h2 core_collector core_base core_emitter vss npn13G2 Nx=1 $ ratio side, one of 64 parts
+XQcore2h3 core_collector core_base core_emitter vss npn13G2 Nx=1 $ ratio side, one of 64 parts
+XQcore2h4 core_collector core_base core_emitter vss npn13G2 Nx=1 $ ratio side, one of 64 parts
+XQcore2h5 core_collector core_base core_emitter vss npn13G2 Nx=1 $ ratio side, one of 64 parts
+XQcore2h6 core_collector core_base core_emitter vss npn13G2 Nx=1 $ ratio side, one of 64 parts
+XQcore2h7 core_collector core_base core_emitter vss npn13G2 Nx=1 $ ratio side, one of 64 parts
+XQcore2h8 core_collector core_base core_emitter vss npn13G2 Nx=1 $ ratio side, one of 64 parts
 XRptat core_emitter vss vss rppd w=1u l=21.1u $ VT ln8 / 10 uA
 XNcore2 ptat_cascode npn_cascode core_collector vss sg13_hv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ holds the 8x collectors near Vbe
 XPcore1 core_drain1 ptat_gate vdd vdd sg13_hv_pmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=14.1u pd=9.52u $ unit PMOS, 10 uA

@@ -9,7 +9,7 @@ XMNX flat flat vss vss sg13_hv_nmos w=13u l=1u ng=1 as=4.42p ad=4.42p ps=26.7u p
 XMNP pbias flat vss vss sg13_hv_nmos w=11u l=1u ng=2 as=3.74p ad=2.09p ps=23.4u pd=11.8u $ 55 uA, sets XMS
 XMPB pbias pbias vdd vdd sg13_hv_pmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u $ density of XMS
 XMNF pfold iif vss vss sg13_hv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u $ 40 uA
-XMPF pfold pfold vdd vdd sg13_hv_pmos w=3.5u l=0.45u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u $ density of XMF1/XMF2
+XMPF pfold pfold vdd vdd sg13_hv_pmos w=3.5u l=0.9u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u $ density of XMF1/XMF2
 XMNC pcascode iif vss vss sg13_hv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u $ 40 uA
 XMPC pcascode pcascode vdd vdd sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ narrow, fold sources keep 0.5 V
 XCPB pbias vdd cap_cmim w=25u l=25u $ 0.9 pF, XMS drain swing off pbias
@@ -17,16 +17,16 @@ XCPF pfold vdd cap_cmim w=25u l=25u $ 0.9 pF decoupling
 
 * INPUT PAIR
 XMT tail iif vss vss sg13_hv_nmos w=160u l=1u ng=16 as=33.4p ad=30.4p ps=187u pd=166u $ 40x, 0.8 mA
-XM1 fold_neg neg tail vss sg13_hv_nmos w=28u l=0.45u ng=4 as=7.42p ad=5.32p ps=44.1u pd=29.5u $ 2.5 mS, 30 fF at neg
-XM2 fold_pos pos tail vss sg13_hv_nmos w=28u l=0.45u ng=4 as=7.42p ad=5.32p ps=44.1u pd=29.5u $ matches XM1
+XM1 fold_neg neg tail vss sg13_hv_nmos w=28u l=0.9u ng=4 as=7.42p ad=5.32p ps=44.1u pd=29.5u $ 1.6 mS, 65 fF at neg, long for offset
+XM2 fold_pos pos tail vss sg13_hv_nmos w=28u l=0.9u ng=4 as=7.42p ad=5.32p ps=44.1u pd=29.5u $ matches XM1
 
 * FOLDED CASCODE
-XMF1 fold_neg pfold vdd vdd sg13_hv_pmos w=60u l=0.45u ng=6 as=14.4p ad=11.4p ps=82.9u pd=62.3u $ 0.7 mA, small drain area
-XMF2 fold_pos pfold vdd vdd sg13_hv_pmos w=60u l=0.45u ng=6 as=14.4p ad=11.4p ps=82.9u pd=62.3u $ 0.7 mA, small drain area
+XMF1 fold_neg pfold vdd vdd sg13_hv_pmos w=60u l=0.9u ng=6 as=14.4p ad=11.4p ps=82.9u pd=62.3u $ 0.7 mA, long for offset
+XMF2 fold_pos pfold vdd vdd sg13_hv_pmos w=60u l=0.9u ng=6 as=14.4p ad=11.4p ps=82.9u pd=62.3u $ 0.7 mA, long for offset
 XMC1 mirror pcascode fold_neg vdd sg13_hv_pmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u $ 0.3 mA, fold pole near 3 GHz
 XMC2 drive pcascode fold_pos vdd sg13_hv_pmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u $ 0.3 mA, fold pole near 3 GHz
-XMD mirror mirror vss vss sg13_hv_nmos w=60u l=0.45u ng=4 as=15.9p ad=11.4p ps=92.1u pd=61.5u $ density of XMO
-XMX drive mirror vss vss sg13_hv_nmos w=60u l=0.45u ng=4 as=15.9p ad=11.4p ps=92.1u pd=61.5u $ density of XMO
+XMD mirror mirror vss vss sg13_hv_nmos w=60u l=0.9u ng=4 as=15.9p ad=11.4p ps=92.1u pd=61.5u $ long for offset
+XMX drive mirror vss vss sg13_hv_nmos w=60u l=0.9u ng=4 as=15.9p ad=11.4p ps=92.1u pd=61.5u $ long for offset
 
 * OUTPUT STAGE
 XMO out drive vss vss sg13_hv_nmos w=360u l=0.45u ng=20 as=73.8p ad=68.4p ps=404u pd=368u $ 17 mS, 3.3 mA at 0.3 V

@@ -70,6 +70,27 @@ Figures name the run that gave them; "sandbox" means a plain ngspice deck run ou
   level spreads by 17.7 mV and the old one by 21.4 mV. Not fixed: the row if_level_sigma stays missed until
   the PTAT core's delta-Vbe and the amplifier's offset are made smaller, which lies in the bias and in the
   signal path.
+- **The second attempt at the level spread still misses 10 mV.** A larger Nx does not help the PTAT core,
+  because the kit draws one area factor (10% sigma) per npn13G2 instance, whatever its Nx. The unit and the
+  eight are now 8 and 64 separate Nx=1 instances, which divides the delta-Vbe spread by sqrt(8). Over 30
+  sandbox operating points vref spreads 10.4 mV at tt (23.3 mV before), and about 7.5 mV of that remains with
+  every bias HBT matched. Most of the remainder comes from the vref mirror (XPrefp, XPrefc) and the CTAT
+  branch, which lie outside the core. In the IF amplifier XM1/XM2, XMF1/XMF2 (with XMPF) and XMD/XMX went
+  from 0.45 um to 0.9 um at the same width, which halved the amplifier's own output offset (19.4 to 9.2 mV
+  over 30 sandbox samples at tt). The level bench gives these sigmas over 10 samples (extracted core, `signoff
+  sim signoff/mixer.toml level --corner tt,slow_cold,fast_hot --samples 10`):
+
+  | Level path               | tt      | slow_cold | fast_hot |
+  |--------------------------|---------|-----------|----------|
+  | before                   | 25.6 mV | 20.8 mV   | 33.8 mV  |
+  | PTAT core only           | 16.9 mV | 15.5 mV   | 19.1 mV  |
+  | PTAT core and amplifier  | 11.2 mV | 11.6 mV   | 11.7 mV  |
+
+  The signal loop's margin fell from 59.1 to 57.6 degrees and the flatness rose from 0.09 to 0.12 dB, both at
+  fast_hot. The pair's gm fell from 2.5 to 1.6 mS, and the output noise rose from 27.1 to 28.9 nV/rtHz
+  (nf_ssb 16.1 to 16.6 dB, noise bench at tt). The row if_level_sigma stays missed until the vref mirror and
+  the CTAT branch are matched better.
+
 - **The 100 MHz peak grew to 0.18 dB at fast_hot once XMPJ left pos.** Its drain (about 50 fF) had damped the
   closed-loop peak. A 75 fF MIM on pos brought it back to 0.10 dB, but once the output source was raised for
   the swing (below) the loop had more margin and the MIM gave 0.18 dB of droop at slow_cold, so it was
