@@ -4,7 +4,7 @@ TYPICAL := --corner tt --at temp=27
 export PDK_ROOT ?= /opt/pdk
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: tt test signoff pending lock layout png crossings isolation-floor
+.PHONY: tt test signoff pending lock layout png crossings isolation-floor model
 
 # The chain at the typical corner, every bench, figures printed
 tt: layout
@@ -37,6 +37,12 @@ png: layout
 		{ apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq xvfb netpbm; }
 	xvfb-run -a magic -d XR -noconsole -rcfile $(MAGIC_RC) layout/plot.tcl < /dev/null > build/gds/plot.log 2>&1
 	pnmtopng build/gds/mixer_core.pnm > doc/mixer_core_layout.png
+
+# MODEL
+# The Verilog-A model, compiled for ngspice, in build/ only
+model:
+	mkdir -p build/model
+	openvaf model/comet_mixer.va -o build/model/comet_mixer.osdi
 
 # CROSSINGS
 # Outside CI; every point runs even after a miss.

@@ -181,3 +181,22 @@ proc review::deck_probes {text collector emitter} {
     }
     return [expr {[string first $probe $text] >= 0}]
 }
+
+# Discrete-time operators in a Verilog-A file; OpenVAF compiles them and gets them wrong
+proc review::discrete_operators {path} {
+    if {![file readable $path]} {
+        error "cannot read $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    regsub -all {//[^\n]*} $text {} text
+    regsub -all {/\*.*?\*/} $text {} text
+    set found {}
+    foreach operator {cross above timer transition idtmod absdelay slew last_crossing} {
+        if {[regexp "\\m$operator\\s*\\(" $text]} {
+            lappend found $operator
+        }
+    }
+    return $found
+}

@@ -86,6 +86,160 @@ test "probe finder resolves nets through the hierarchy" {
     expect {$devices eq {{xdut.xa.xq1 supply xdut.xa.e} {xdut.xa.xq2 xdut.xa.e 0}}} "got: $devices"
 }
 
+# MODEL
+source [file join $root model fit.tcl]
+set cases [file join $root tests cases]
+
+proc near {value expected tolerance} {
+    return [expr {abs($value - $expected) <= $tolerance*abs($expected)}]
+}
+
+test "model uses continuous-time operators only" {
+    set found [review::discrete_operators [file join $root model comet_mixer.va]]
+    expect {[llength $found] == 0} "found: $found"
+}
+
+test "operator check flags cross and transition" {
+    set found [review::discrete_operators [file join $cases discrete_model.va]]
+    expect {$found eq {cross transition}} "got: $found"
+}
+
+test "fourier gives back a tone beside another, unevenly sampled" {
+    set times {}
+    set values {}
+    set t 0.0
+    set k 0
+    while {$t < 10e-9} {
+        lappend times $t
+        lappend values [expr {0.3 + 2e-3*cos(2*acos(-1)*1e8*$t - 0.7) + 0.05*sin(2*acos(-1)*5.8e9*$t)}]
+        set t [expr {$t + ($k % 3 == 0 ? 0.7e-12 : 1.9e-12)}]
+        incr k
+    }
+    lappend times 10e-9
+    lappend values [expr {0.3 + 2e-3*cos(2*acos(-1)*1e8*10e-9 - 0.7)}]
+    lassign [fit::fourier $times $values 1e8] amplitude phase
+    expect {[near $amplitude 2e-3 1e-4]} "amplitude $amplitude"
+    expect {abs($phase + 0.7) < 1e-3} "phase $phase"
+    expect {[near [fit::amplitude $times $values 5.8e9] 0.05 1e-4]} "RF amplitude"
+    expect {[near [fit::mean $times $values] 0.3 1e-4]} "mean"
+}
+
+test "fourier refuses a window of part periods" {
+    set times {0 1e-9 2e-9 3e-9 4e-9 5e-9}
+    set values {0 1 0 -1 0 1}
+    expect {[catch {fit::fourier $times $values 1e8}]} "half a period passed"
+}
+
+test "tanh fundamental runs from x to 4/pi" {
+    expect {[near [fit::tanh_fundamental 1e-4] 1e-4 1e-4]} "small drive"
+    expect {[near [fit::tanh_fundamental 1e4] [expr {4/acos(-1)}] 1e-3]} "large drive"
+}
+
+test "switching fit gives back scale and knee" {
+    set drives {0.0228 0.0455 0.0908 0.181}
+    set currents [lmap drive $drives {expr {4e-5*[fit::tanh_fundamental [expr {$drive/0.027}]]}}]
+    lassign [fit::fundamental_fit $drives $currents] scale knee
+    expect {[near $scale 4e-5 1e-4]} "scale $scale"
+    expect {[near $knee 0.027 1e-4]} "knee $knee"
+    lassign [fit::fundamental_fit [lreverse $drives] [lreverse $currents]] scale knee
+    expect {[near $knee 0.027 1e-4]} "reversed order: knee $knee"
+}
+
+test "switching fit refuses drives that do not fix the knee" {
+    expect {[catch {fit::fundamental_fit {0.1 0.2 0.4} {1 2 4}}]} "a straight line passed"
+    expect {[catch {fit::fundamental_fit {0.1 0.1} {1 1}}]} "equal drives passed"
+    expect {[catch {fit::fundamental_fit {0.1 0.2} {1 -1}}]} "a negative amplitude passed"
+}
+
+test "limit fit gives back the output limit and its sharpness" {
+    set drives [lmap swing {0.3 0.6 0.9 1.2 1.5} {expr {$swing/830.0}}]
+    foreach {limit sharpness} {1.05 3.0 0.85 11.0 1.3 1.0} {
+        set swings [lmap drive $drives {fit::limiter_fundamental [expr {830.0*$drive}] $limit $sharpness}]
+        lassign [fit::limit_fit $drives $swings 830.0] fitted fittedSharpness
+        expect {[near $fitted $limit 1e-3]} "limit $fitted against $limit"
+        expect {[near $fittedSharpness $sharpness 1e-2]} "sharpness $fittedSharpness against $sharpness"
+    }
+    expect {[catch {fit::limit_fit [lrange $drives 0 1] {0.3 0.6} 830.0}]} "two swings passed"
+}
+
+test "limiter runs from linear to its limit" {
+    expect {[near [fit::limiter_fundamental 1e-3 1.0 2.0] 1e-3 1e-6]} "small swing"
+    expect {[near [fit::limiter_fundamental 1e3 1.0 50.0] [expr {4/acos(-1)}] 1e-2]} "hard clip"
+}
+
+test "stage fit gives back gm, the third-order term and the limit" {
+    set amplitudes {0.0033 0.021 0.033 0.052 0.081 0.126}
+    foreach {g1 c3 s} {0.0175 3.0 12.0 0.0175 -4.0 8.0 0.012 25.0 5.0} {
+        set currents [lmap a $amplitudes {fit::stage_fundamental $a $g1 $c3 $s}]
+        lassign [fit::transconductance_fit $amplitudes $currents] gm third limit
+        expect {[near $gm $g1 1e-3]} "gm $gm against $g1"
+        expect {[near $third $c3 1e-2]} "c3 $third against $c3"
+        expect {[near $limit $s 1e-2]} "s $limit against $s"
+    }
+}
+
+test "stage fit refuses too few or bad points" {
+    expect {[catch {fit::transconductance_fit {0.01 0.02 0.04} {1e-4 2e-4 4e-4}}]} "three points passed"
+    expect {[catch {fit::transconductance_fit {0.01 0.02 0.04 0.08} {1e-4 2e-4 bad 4e-4}}]} "a word passed"
+}
+
+test "pole fit gives back the transimpedance, its sign and the pole" {
+    set frequencies {1e6 1e7 5e7 1e8 2e8}
+    set reals {}
+    set imaginaries {}
+    foreach f $frequencies {
+        set x [expr {$f/4e8}]
+        lappend reals [expr {-830.0/(1 + $x*$x)}]
+        lappend imaginaries [expr {830.0*$x/(1 + $x*$x)}]
+    }
+    lassign [fit::pole_fit $frequencies $reals $imaginaries] zt fp
+    expect {[near $zt -830.0 1e-6]} "zt $zt"
+    expect {[near $fp 4e8 1e-6]} "fp $fp"
+    expect {[catch {fit::pole_fit {1e6 1e7 1e8} {1 1 1} {0 0 0}}]} "a flat response passed"
+}
+
+test "p1db interpolates the 1 dB point in either order" {
+    set powers {-40 -30 -20 -14 -10 -6}
+    set gains {19.4 19.4 19.3 19.0 18.0 16.0}
+    expect {[near [fit::p1db $powers $gains] -11.6 1e-9]} "ascending: [fit::p1db $powers $gains]"
+    expect {[near [fit::p1db [lreverse $powers] [lreverse $gains]] -11.6 1e-9]} "descending"
+    expect {[catch {fit::p1db {-40 -30} {19 18.5}}]} "no 1 dB drop passed"
+}
+
+test "iip3 takes the worse side in either order" {
+    set low [fit::iip3 -25 {0.1 0.1} {1e-4 4e-4}]
+    set high [fit::iip3 -25 {0.1 0.1} {4e-4 1e-4}]
+    expect {[near $low [expr {-25 + 10*log10(250.0)}] 1e-9]} "got $low"
+    expect {$low == $high} "$low against $high"
+    expect {[catch {fit::iip3 -25 {0.1 0.1} {0 1e-4}}]} "a zero product passed"
+}
+
+test "port resistance of a matched pin is 50 ohm" {
+    expect {[near [fit::port_resistance 0.5 1.0] 50.0 1e-12]} "matched pin"
+    expect {[near [fit::source_amplitude -30] 0.02 1e-9]} "EMF at -30 dBm"
+    expect {[catch {fit::port_resistance 1.2 1.0}]} "a pin above the EMF passed"
+}
+
+test "run output reads when whole" {
+    set columns [fit::read_columns [file join $cases run_good.txt] {time v(rf) idiff} 3]
+    expect {[dict get $columns idiff] eq {2.000000000e-04 2.100000000e-04 2.200000000e-04}} "got $columns"
+}
+
+foreach {fixture reason} {
+    no_such_run.txt "a missing run"
+    run_empty.txt "an empty run"
+    run_garbled.txt "a nan in a run"
+    run_short_row.txt "a short row"
+    run_other_columns.txt "other columns"
+} {
+    test "run output refuses $reason" {
+        expect {[catch {fit::read_columns [file join $cases $fixture] {time v(rf) idiff} 3}]} "$fixture was read"
+    }
+}
+test "run output refuses too few rows" {
+    expect {[catch {fit::read_columns [file join $cases run_good.txt] {time v(rf) idiff} 4}]} "three rows passed for four"
+}
+
 # PLANTED FAULTS
 foreach patch [glob -nocomplain [file join $root tests faults *.patch]] {
     test "fault [file tail $patch] says what it is and applies" {

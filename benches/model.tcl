@@ -1,0 +1,363 @@
+set root [pwd]
+source [file join $root model fit.tcl]
+
+set rfLevels {-40 -24 -20 -16 -12 -8}
+set loLevels {-30 -24 -18}
+set loNominal -12
+set rfSmall -40
+set sweepLevels {}
+for {set level -40} {$level <= -2} {incr level} {
+    lappend sweepLevels $level
+}
+set toneLevel -25
+set ifFrequency 1e8
+set rfFrequency 5.8e9
+set loFrequency 5.7e9
+set collectorCurrent {@q.xdut.xcore.xq1.qnpn13g2[ic] + @q.xdut.xcore.xq4.qnpn13g2[ic] - @q.xdut.xcore.xq2.qnpn13g2[ic] - @q.xdut.xcore.xq3.qnpn13g2[ic]}
+
+# DECKS
+proc write_text {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+# The whole chain on transistors, under the conversion bench's ports
+proc chain_deck {title body} {
+    global env root
+    return "* $title
+.include $env(SIGNOFF_HEADER)
+.include $env(SIGNOFF_NETLIST)
+.include [file join $root cells comet_mixer.spice]
+.option method=gear reltol=1e-4
+
+vdd vdd 0 {vdd}
+xdut vdd 0 rf lop lon if_out comet_mixer
+.include [file join $root benches ports.inc]
+
+$body
+.end
+"
+}
+
+# The Verilog-A model alone, under the same ports. Its decks run at reltol=1e-6, because at 1e-4
+# the 1.28 V output level leaves 0.1 dB of scatter on the small-signal gain that the P1dB is taken from.
+proc model_deck {title card body} {
+    global root osdi
+    set control "pre_osdi $osdi\n"
+    return "* $title
+.option method=gear reltol=1e-6
+.model comet $card
+ndut rf lop lon if_out comet
+.include [file join $root benches ports.inc]
+
+[string map [list PRE_OSDI $control] $body]
+.end
+"
+}
+
+# One ngspice run in the corner's folder; a non-zero exit or any error line in its log fails it.
+proc simulate {name text} {
+    global dir root
+    write_text [file join $dir $name.sp] $text
+    set log [file join $dir $name.log]
+    cd $dir
+    set failed [catch {exec ngspice -b $name.sp > $log 2>@1} message]
+    cd $root
+    if {$failed} {
+        error "ngspice failed on $name.sp (see $log): $message"
+    }
+    set handle [open $log]
+    set text [read $handle]
+    close $handle
+    foreach line [split $text \n] {
+        if {[regexp -nocase {error|too small|interrupted|aborted} $line]} {
+            error "$name.sp: $line"
+        }
+    }
+}
+
+# Transient window of one run: dict with time and each named vector
+proc window {name vectors} {
+    global dir
+    return [fit::read_columns [file join $dir $name.txt] [list time {*}$vectors] 100]
+}
+
+proc fourier_of {columns vector frequency} {
+    return [fit::amplitude [dict get $columns time] [dict get $columns $vector] $frequency]
+}
+
+# Drives that did not take leave a stale run, so each run's drive must step as its level does.
+proc expect_steps {what levels amplitudes} {
+    foreach level $levels amplitude $amplitudes {
+        set rise [expr {20*log10($amplitude/[lindex $amplitudes 0]) - ($level - [lindex $levels 0])}]
+        if {abs($rise) > 0.5} {
+            error "$what at $level dBm is off its level by [format %.2f $rise] dB"
+        }
+    }
+}
+
+proc say {name value} {
+    puts [format "%s = %.6g" $name $value]
+}
+
+proc run_bench {} {
+    global env root dir osdi rfLevels loLevels loNominal rfSmall sweepLevels toneLevel
+    global ifFrequency rfFrequency loFrequency collectorCurrent
+
+    # RF PORT
+    simulate rf_port [chain_deck "rf port at 5.8 GHz, LO ports terminated" {.param rf_on=0 lo_on=0 rf_ac=1
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+ac lin 1 5.8g 5.8g
+let share = mag(v(rf)/v(rfs))
+wrdata rf_port.txt share
+.endc}]
+    set share [lindex [dict get [fit::read_columns [file join $dir rf_port.txt] {frequency share} 1] share] 0]
+    set rin [fit::port_resistance $share 1.0]
+
+    # IF PATH, SMALL SIGNAL
+    simulate if_ac [chain_deck "IF path, differential current at the quad collectors to if_out" {.param rf_on=0 lo_on=0
+iqp xdut.ifp 0 dc 0 ac 0.5
+iqn xdut.ifn 0 dc 0 ac 0.5 180
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+ac dec 20 1meg 200meg
+let real_part = real(v(if_out))
+let imaginary_part = imag(v(if_out))
+wrdata if_ac.txt real_part imaginary_part
+.endc}]
+    set columns [fit::read_columns [file join $dir if_ac.txt] {frequency real_part imaginary_part} 20]
+    lassign [fit::pole_fit [dict get $columns frequency] [dict get $columns real_part] \
+        [dict get $columns imaginary_part]] zt fp
+    set ifGain [expr {abs($zt)/sqrt(1 + ($ifFrequency/$fp)**2)}]
+
+    # IF PATH, LARGE SWING
+    # Drives give linear swings of 0.3 to 1.5 V at if_out, across the amplifier's limit.
+    set drives [lmap swing {0.3 0.6 0.9 1.2 1.5} {expr {$swing/$ifGain}}]
+    set control ""
+    foreach drive $drives index {1 2 3 4 5} {
+        append control "alterparam idrive=$drive\nreset\nrun\nwrdata if_swing_$index.txt v(if_out)\n"
+    }
+    simulate if_swing [chain_deck "IF path, large 100 MHz swings from the quad collectors" ".param rf_on=0 lo_on=0 idrive=0
+iqp xdut.ifp 0 dc 0 sin(0 {idrive/2} 100meg)
+iqn xdut.ifn 0 dc 0 sin(0 {-idrive/2} 100meg)
+
+* Two IF periods after 20 ns of settling
+.tran 10p 40n 20n 20p
+.save v(if_out)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+$control.endc"]
+    set swings {}
+    foreach index {1 2 3 4 5} {
+        lappend swings [fourier_of [window if_swing_$index {v(if_out)}] v(if_out) $ifFrequency]
+    }
+    # Past the limit the swing may even fall as the output level moves, so only the two smallest
+    # drives, both linear, show that each drive took.
+    expect_steps "the IF drive" {0 6.0206} [lrange $swings 0 1]
+    lassign [fit::limit_fit $drives $swings $ifGain] vsat sharp
+
+    # RF AND LO LEVELS
+    # 15 ns of settling hold the IF current within 0.1% of its value after 30 ns.
+    set control ""
+    set runs {}
+    foreach level $rfLevels {
+        lappend runs [list rf $level $loNominal]
+    }
+    foreach level $loLevels {
+        lappend runs [list lo $rfSmall $level]
+    }
+    foreach run $runs {
+        lassign $run kind rfLevel loLevel
+        append control "alterparam prf=$rfLevel\nalterparam plo=$loLevel\nreset\nrun\n"
+        append control "let idiff = $collectorCurrent\n"
+        append control "wrdata ${kind}_[expr {abs($kind eq "rf" ? $rfLevel : $loLevel)}].txt v(rf) v(lop) v(lon) v(if_out) idiff\n"
+    }
+    simulate levels [chain_deck "quad IF current at RF and LO levels" ".param prf=-40 plo=-12
+
+* One IF period after 15 ns of settling
+.tran 1p 25n 15n 2p
+.save v(rf) v(lop) v(lon) v(if_out)
+.save @q.xdut.xcore.xq1.qnpn13g2\[ic\] @q.xdut.xcore.xq2.qnpn13g2\[ic\]
+.save @q.xdut.xcore.xq3.qnpn13g2\[ic\] @q.xdut.xcore.xq4.qnpn13g2\[ic\]
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+$control.endc"]
+
+    set vectors {v(rf) v(lop) v(lon) v(if_out) idiff}
+    set rfPin {}
+    set rfCurrent {}
+    foreach level $rfLevels {
+        set columns [window rf_[expr {abs($level)}] $vectors]
+        lappend rfPin [fourier_of $columns v(rf) $rfFrequency]
+        lappend rfCurrent [fourier_of $columns idiff $ifFrequency]
+        if {$level == $rfSmall} {
+            set nominal $columns
+        }
+    }
+    expect_steps "the RF pin" $rfLevels $rfPin
+
+    set loPin {}
+    set loCurrent {}
+    foreach level [list {*}$loLevels $loNominal] {
+        set columns [expr {$level == $loNominal ? $nominal : [window lo_[expr {abs($level)}] $vectors]}]
+        set drive [lmap p [dict get $columns v(lop)] n [dict get $columns v(lon)] {expr {$p - $n}}]
+        lappend loPin [fit::amplitude [dict get $columns time] $drive $loFrequency]
+        lappend loCurrent [fourier_of $columns idiff $ifFrequency]
+    }
+    expect_steps "the LO pins" [list {*}$loLevels $loNominal] $loPin
+
+    # FIT
+    set rlo [fit::port_resistance [expr {[lindex $loPin end]/2}] [fit::source_amplitude $loNominal]]
+    lassign [fit::fundamental_fit $loPin $loCurrent] scale vsw
+    set switching [fit::tanh_fundamental [expr {[lindex $loPin end]/$vsw}]]
+    set rfFundamental [lmap current $rfCurrent {expr {2*$current/$switching}}]
+    lassign [fit::transconductance_fit $rfPin $rfFundamental] gm c3 s
+    set g3 [expr {$gm*$c3}]
+    set isat [expr {$gm/$s}]
+    set vout [fit::mean [dict get $nominal time] [dict get $nominal v(if_out)]]
+
+    set parameters [list rin $rin rlo $rlo gm $gm g3 $g3 isat $isat vsw $vsw zt $zt fp $fp vsat $vsat sharp $sharp vout $vout]
+    set text ""
+    foreach {name value} $parameters {
+        append text [format "%s %.6g\n" $name $value]
+    }
+    write_text [file join $dir model_params.txt] $text
+    set card "comet_mixer"
+    foreach {name value} $parameters {
+        append card [format " %s=%.6g" $name $value]
+    }
+
+    # TRANSISTOR CHAIN AT -30 AND -16 DBM
+    # The conversion bench's run: one IF period after 30 ns of settling
+    set control ""
+    foreach level {-30 -16} {
+        append control "alterparam prf=$level\nreset\nrun\nwrdata chain_[expr {abs($level)}].txt v(rf) v(if_out)\n"
+    }
+    simulate chain [chain_deck "transistor chain at -30 and -16 dBm" ".param prf=-30
+.tran 1p 40n 30n 2p
+.save v(rf) v(if_out)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+$control.endc"]
+
+    # MODEL LEVEL SWEEP
+    set control ""
+    foreach level $sweepLevels {
+        append control "alterparam prf=$level\nreset\nrun\nwrdata sweep_[expr {abs($level)}].txt v(rf) v(if_out)\n"
+    }
+    simulate sweep [model_deck "model chain, RF level sweep" $card ".param prf=-40
+.tran 1p 40n 30n 2p
+
+.control
+PRE_OSDI
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+$control.endc"]
+
+    set gains {}
+    foreach level $sweepLevels {
+        set columns [window sweep_[expr {abs($level)}] {v(rf) v(if_out)}]
+        lappend gains [expr {20*log10([fourier_of $columns v(if_out) $ifFrequency]/[fourier_of $columns v(rf) $rfFrequency])}]
+    }
+    set chainGains {}
+    foreach level {-30 -16} {
+        set columns [window chain_[expr {abs($level)}] {v(rf) v(if_out)}]
+        lappend chainGains [expr {20*log10([fourier_of $columns v(if_out) $ifFrequency]/[fourier_of $columns v(rf) $rfFrequency])}]
+    }
+    set p1db [fit::p1db $sweepLevels $gains]
+
+    # MODEL TWO TONES
+    # Two tones as Norton sources across the 50 ohm source resistor, each of available power
+    # toneLevel; a 1 us window holds whole periods of every tone and product.
+    set current [expr {[fit::source_amplitude $toneLevel]/50}]
+    simulate two_tone [model_deck "model chain, two tones at 5.800 and 5.801 GHz" $card ".param rf_on=0
+itone1 rfs rf dc 0 sin(0 $current 5.800g)
+itone2 rfs rf dc 0 sin(0 $current 5.801g)
+.tran 5p 1010n 10n 5p
+.save v(if_out)
+
+.control
+PRE_OSDI
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+run
+wrdata two_tone.txt v(if_out)
+.endc"]
+    set columns [window two_tone {v(if_out)}]
+    set tones [lmap frequency {100e6 101e6} {fourier_of $columns v(if_out) $frequency}]
+    set products [lmap frequency {99e6 102e6} {fourier_of $columns v(if_out) $frequency}]
+    set iip3 [fit::iip3 $toneLevel $tones $products]
+
+    # OUTPUT
+    set text "# pin_dbm gain_db\n"
+    foreach level $sweepLevels gain $gains {
+        append text [format "%d %.4f\n" $level $gain]
+    }
+    write_text [file join $dir model_sweep.txt] $text
+    set text "# pin_dbm gain_db\n"
+    foreach level {-30 -16} gain $chainGains {
+        append text [format "%d %.4f\n" $level $gain]
+    }
+    write_text [file join $dir chain_points.txt] $text
+
+    puts "Fitted at $env(SIGNOFF_CORNER) from transistor runs of the chain (mixer_core extracted):"
+    foreach {name value} $parameters {
+        say $name $value
+    }
+    set modelSmall [lindex $gains [lsearch -exact $sweepLevels -30]]
+    set modelLarge [lindex $gains [lsearch -exact $sweepLevels -16]]
+    say gain_transistor_db [lindex $chainGains 0]
+    say gain_model_db $modelSmall
+    say gain_error_db [expr {$modelSmall - [lindex $chainGains 0]}]
+    puts "Gain at -16 dBm, a check of the compression the model predicts:"
+    say gain_transistor_16_db [lindex $chainGains 1]
+    say gain_model_16_db $modelLarge
+    puts "From the Verilog-A model alone:"
+    say p1db_dbm $p1db
+    say iip3_dbm $iip3
+}
+
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {
+    if {![info exists env($name)] || $env($name) eq ""} {
+        puts stderr "error: $name is not set; the bench runs under signoff"
+        exit 1
+    }
+}
+set dir $env(SIGNOFF_DIR)
+set osdi [file join $root build model comet_mixer.osdi]
+if {![file readable $osdi]} {
+    puts stderr "error: no compiled model $osdi; make model builds it"
+    exit 1
+}
+set started [clock seconds]
+if {[catch run_bench message]} {
+    puts stderr "error: $message"
+    exit 1
+}
+puts "model bench took [expr {[clock seconds] - $started}] s of one core"
