@@ -87,12 +87,14 @@ proc fourier_of {columns vector frequency} {
     return [fit::amplitude [dict get $columns time] [dict get $columns $vector] $frequency]
 }
 
-# Drives that did not take leave a stale run, so each run's drive must step as its level does.
+# A drive that did not take repeats the run before, 4 dB or more off its step. The input's own
+# compression moves the RF pin by up to 0.6 dB at -8 dBm, so a step may miss by 1 dB.
 proc expect_steps {what levels amplitudes} {
-    foreach level $levels amplitude $amplitudes {
-        set rise [expr {20*log10($amplitude/[lindex $amplitudes 0]) - ($level - [lindex $levels 0])}]
-        if {abs($rise) > 0.5} {
-            error "$what at $level dBm is off its level by [format %.2f $rise] dB"
+    foreach level0 [lrange $levels 0 end-1] level1 [lrange $levels 1 end] \
+            amplitude0 [lrange $amplitudes 0 end-1] amplitude1 [lrange $amplitudes 1 end] {
+        set miss [expr {20*log10($amplitude1/$amplitude0) - ($level1 - $level0)}]
+        if {abs($miss) > 1} {
+            error "$what from $level0 to $level1 dB misses its step by [format %.2f $miss] dB"
         }
     }
 }
@@ -130,14 +132,14 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-ac dec 20 1meg 200meg
+ac dec 20 1meg 3g
 let real_part = real(v(if_out))
 let imaginary_part = imag(v(if_out))
 wrdata if_ac.txt real_part imaginary_part
 .endc}]
     set columns [fit::read_columns [file join $dir if_ac.txt] {frequency real_part imaginary_part} 20]
     lassign [fit::pole_fit [dict get $columns frequency] [dict get $columns real_part] \
-        [dict get $columns imaginary_part]] zt fp
+        [dict get $columns imaginary_part] $ifFrequency] zt fp
     set ifGain [expr {abs($zt)/sqrt(1 + ($ifFrequency/$fp)**2)}]
 
     # IF PATH, LARGE SWING
@@ -168,7 +170,7 @@ $control.endc"]
     # Past the limit the swing may even fall as the output level moves, so only the two smallest
     # drives, both linear, show that each drive took.
     expect_steps "the IF drive" {0 6.0206} [lrange $swings 0 1]
-    lassign [fit::limit_fit $drives $swings $ifGain] vsat sharp
+    lassign [fit::limit_fit $drives $swings $ifGain] vsat nout
 
     # RF AND LO LEVELS
     # 15 ns of settling hold the IF current within 0.1% of its value after 30 ns.
@@ -229,12 +231,12 @@ $control.endc"]
     lassign [fit::fundamental_fit $loPin $loCurrent] scale vsw
     set switching [fit::tanh_fundamental [expr {[lindex $loPin end]/$vsw}]]
     set rfFundamental [lmap current $rfCurrent {expr {2*$current/$switching}}]
-    lassign [fit::transconductance_fit $rfPin $rfFundamental] gm c3 s
+    lassign [fit::transconductance_fit $rfPin $rfFundamental] gm c3 s nin
     set g3 [expr {$gm*$c3}]
     set isat [expr {$gm/$s}]
     set vout [fit::mean [dict get $nominal time] [dict get $nominal v(if_out)]]
 
-    set parameters [list rin $rin rlo $rlo gm $gm g3 $g3 isat $isat vsw $vsw zt $zt fp $fp vsat $vsat sharp $sharp vout $vout]
+    set parameters [list rin $rin rlo $rlo gm $gm g3 $g3 isat $isat nin $nin vsw $vsw zt $zt fp $fp vsat $vsat nout $nout vout $vout]
     set text ""
     foreach {name value} $parameters {
         append text [format "%s %.6g\n" $name $value]

@@ -15,6 +15,7 @@ module comet_mixer(rf, lop, lon, if_out);
     parameter real gm = 0.02;                   // differential RF current over the rf pin voltage, A/V
     parameter real g3 = 0;                      // third-order term, A/V^3
     parameter real isat = 1 from (0:inf);       // limit of the differential RF current, A
+    parameter real nin = 2 from (0:inf);        // sharpness of that limit: 1 is soft, 10 nearly a clip
 
     // QUAD
     parameter real vsw = 0.05 from (0:inf);     // switching voltage, referred to the LO ports, V
@@ -23,10 +24,10 @@ module comet_mixer(rf, lop, lon, if_out);
     parameter real zt = 1000;                   // transimpedance, quad collectors to if_out at DC, V/A
     parameter real fp = 1e9 from (0:inf);       // IF pole, Hz
     parameter real vsat = 1 from (0:inf);       // output limit of the IF amplifier, V
-    parameter real sharp = 2 from (0:inf);      // sharpness of that limit: 1 is soft, 10 nearly a clip
+    parameter real nout = 2 from (0:inf);       // sharpness of that limit
     parameter real vout = 1.3;                  // IF output level, V
 
-    real vrf, irf, iif, vif;
+    real vrf, ilinear, irf, iif, vif;
 
     analog begin
         // PORTS
@@ -36,14 +37,15 @@ module comet_mixer(rf, lop, lon, if_out);
 
         // INPUT STAGE
         vrf = V(rf);
-        irf = isat*tanh((gm*vrf + g3*vrf*vrf*vrf)/isat);
+        ilinear = gm*vrf + g3*vrf*vrf*vrf;
+        irf = ilinear/pow(1 + pow(ilinear*ilinear/(isat*isat), nin), 0.5/nin);
 
         // QUAD
         iif = irf*tanh(V(lop, lon)/vsw);
 
         // IF PATH
         I(collector) <+ V(collector) + ddt(V(collector))/(`M_TWO_PI*fp) - zt*iif;
-        vif = V(collector)/pow(1 + pow(V(collector)*V(collector)/(vsat*vsat), sharp), 0.5/sharp);
+        vif = V(collector)/pow(1 + pow(V(collector)*V(collector)/(vsat*vsat), nout), 0.5/nout);
         I(if_out) <+ (V(if_out) - vout - vif)/rout;
     end
 endmodule

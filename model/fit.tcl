@@ -127,9 +127,8 @@ proc fit::tanh_fundamental {x} {
     return [expr {2*$sum/$count}]
 }
 
-# Fits amplitudes = scale * F(drives/knee), F the tanh fundamental, by relative least squares;
-# returns {scale knee}. The knee is the switching voltage of the quad or the output limit of the
-# IF amplifier over its gain.
+# Fits amplitudes = scale F(drives/knee), F the tanh fundamental, by relative least squares;
+# returns {scale knee}, the knee being the quad's switching voltage.
 proc fit::fundamental_fit {drives amplitudes} {
     set count [llength $drives]
     if {$count < 2 || $count != [llength $amplitudes]} {
@@ -199,30 +198,30 @@ proc fit::fundamental_residual {drives amplitudes knee} {
 }
 
 # INPUT STAGE
-# Fundamental amplitude of i(v) = (g1/s) tanh(s (v + c3 v^3)) at v = amplitude cos(theta);
+# Fundamental amplitude of i(v) = g1 limit(v + c3 v^3, 1/s, sharpness) at v = amplitude cos(theta);
 # s = 0 is the stage without a current limit.
-proc fit::stage_fundamental {amplitude g1 c3 s} {
+proc fit::stage_fundamental {amplitude g1 c3 s sharpness} {
     set count 64
     set sum 0.0
     for {set k 0} {$k < $count} {incr k} {
         set c [expr {cos(2*acos(-1)*($k + 0.5)/$count)}]
         set v [expr {$amplitude*$c}]
-        set inner [expr {$v + $c3*$v*$v*$v}]
+        set x [expr {$v + $c3*$v*$v*$v}]
         if {$s > 0} {
-            set inner [expr {tanh($s*$inner)/$s}]
+            set x [limit $x [expr {1.0/$s}] $sharpness]
         }
-        set sum [expr {$sum + $inner*$c}]
+        set sum [expr {$sum + $x*$c}]
     }
     return [expr {2*$g1*$sum/$count}]
 }
 
-# Fits fundamentals(amplitudes) with the stage above by relative least squares; returns {g1 c3 s}.
-# c3 is kept above -1/(12 A^2), A the largest amplitude, so that v + c3 v^3 rises to twice
-# the fitted range and the model's level sweep never runs over its fold.
+# Fits fundamentals(amplitudes) with the stage above by relative least squares; returns
+# {g1 c3 s sharpness}. c3 is kept above -1/(12 A^2), A the largest amplitude, so that v + c3 v^3
+# rises to twice the fitted range and the model's level sweep never runs over its fold.
 proc fit::transconductance_fit {amplitudes fundamentals} {
     set count [llength $amplitudes]
-    if {$count < 4 || $count != [llength $fundamentals]} {
-        error "transconductance_fit: [llength $amplitudes] amplitudes against [llength $fundamentals] currents, at least 4 needed"
+    if {$count < 5 || $count != [llength $fundamentals]} {
+        error "transconductance_fit: [llength $amplitudes] amplitudes against [llength $fundamentals] currents, at least 5 needed"
     }
     foreach amplitude $amplitudes current $fundamentals {
         if {![string is double -strict $amplitude] || ![string is double -strict $current] || $amplitude <= 0 || $current <= 0} {
@@ -231,37 +230,39 @@ proc fit::transconductance_fit {amplitudes fundamentals} {
     }
     set largest [tcl::mathfunc::max {*}$amplitudes]
 
-    # scaled unknowns: u = c3 A^2, w = s A
+    # scaled unknowns: u = c3 A^2, w = s A, log of the sharpness
     set floor [expr {-1.0/12}]
     set best {}
-    for {set i 0} {$i <= 40} {incr i} {
-        set u [expr {$floor + (2.0 - $floor)*$i/40}]
-        for {set j 0} {$j <= 40} {incr j} {
-            set w [expr {$j == 0 ? 0.0 : 10**(-2 + 3.0*($j - 1)/39)}]
-            set error [lindex [stage_residual $amplitudes $fundamentals $largest $u $w] 0]
-            if {$best eq "" || $error < [lindex $best 2]} {
-                set best [list $u $w $error]
+    for {set i 0} {$i <= 20} {incr i} {
+        set u [expr {$floor + (1.0 - $floor)*$i/20}]
+        for {set j 0} {$j <= 20} {incr j} {
+            set w [expr {$j == 0 ? 0.0 : 10**(-1 + 2.0*($j - 1)/19)}]
+            foreach sharpness {1 2 4 8 16} {
+                set error [lindex [stage_residual $amplitudes $fundamentals $largest $u $w [expr {log($sharpness)}]] 0]
+                if {$best eq "" || $error < [lindex $best 3]} {
+                    set best [list $u $w [expr {log($sharpness)}] $error]
+                }
             }
         }
     }
-    lassign $best u w
+    lassign $best u w logSharpness
     lassign [nelder_mead [list fit::stage_residual $amplitudes $fundamentals $largest] \
-        [list $u [expr {max($w, 0.01)}]] [list 0.05 [expr {max(0.1*$w, 0.01)}]]] u w
-    lassign [stage_residual $amplitudes $fundamentals $largest $u $w] error g1
-    return [list $g1 [expr {$u/($largest*$largest)}] [expr {$w/$largest}]]
+        [list $u [expr {max($w, 0.01)}] $logSharpness] {0.05 0.1 0.3} 600] u w logSharpness
+    lassign [stage_residual $amplitudes $fundamentals $largest $u $w $logSharpness] error g1
+    return [list $g1 [expr {$u/($largest*$largest)}] [expr {$w/$largest}] [expr {exp($logSharpness)}]]
 }
 
-# Relative squared error and the best g1 for scaled unknowns u and w; out of bounds costs more
+# Relative squared error and the best g1 for the scaled unknowns; out of bounds costs more
 # than any fit.
-proc fit::stage_residual {amplitudes fundamentals largest u w} {
-    if {$u < -1.0/12 || $w < 0} {
+proc fit::stage_residual {amplitudes fundamentals largest u w logSharpness} {
+    if {$u < -1.0/12 || $w < 0 || $logSharpness < 0 || $logSharpness > log(50.0)} {
         return [list 1e30 0]
     }
     set c3 [expr {$u/($largest*$largest)}]
     set s [expr {$w/$largest}]
     set shape {}
     foreach amplitude $amplitudes current $fundamentals {
-        lappend shape [expr {[stage_fundamental $amplitude 1.0 $c3 $s]/$current}]
+        lappend shape [expr {[stage_fundamental $amplitude 1.0 $c3 $s [expr {exp($logSharpness)}]]/$current}]
     }
     set numerator 0.0
     set denominator 0.0
@@ -339,53 +340,58 @@ proc fit::nelder_mead {command start steps {iterations 400}} {
 }
 
 # IF PATH
-# One-pole fit of a transimpedance from its real and imaginary parts: 1/|Z|^2 = (1 + (f/fp)^2)/z0^2
-# by least squares in f^2; z0 takes the sign of the real part at the lowest frequency.
-proc fit::pole_fit {frequencies reals imaginaries} {
+# One pole for a transimpedance from its real and imaginary parts: fp where the magnitude first
+# falls 3 dB below its value at the lowest frequency, and z0 so that z0/sqrt(1 + (f/fp)^2) meets
+# the magnitude at the IF. z0 takes the sign of the real part at the lowest frequency.
+proc fit::pole_fit {frequencies reals imaginaries intermediate} {
     set count [llength $frequencies]
     if {$count < 3 || $count != [llength $reals] || $count != [llength $imaginaries]} {
         error "pole_fit: [llength $frequencies] frequencies, [llength $reals] and [llength $imaginaries] parts"
     }
-    set sx 0.0
-    set sy 0.0
-    set sxx 0.0
-    set sxy 0.0
-    foreach f $frequencies re $reals im $imaginaries {
-        set magnitude2 [expr {$re*$re + $im*$im}]
-        if {$magnitude2 <= 0} {
-            error "pole_fit: no response at $f Hz"
+    set order [lsort -real -indices $frequencies]
+    set frequencies [lmap k $order {lindex $frequencies $k}]
+    set magnitudes [lmap k $order {expr {hypot([lindex $reals $k], [lindex $imaginaries $k])}}]
+    if {[tcl::mathfunc::min {*}$magnitudes] <= 0} {
+        error "pole_fit: no response at some frequency"
+    }
+    set sign [expr {[lindex $reals [lindex $order 0]] < 0 ? -1 : 1}]
+    set corner [expr {[lindex $magnitudes 0]/sqrt(2)}]
+    set fp ""
+    for {set k 1} {$k < $count} {incr k} {
+        if {[lindex $magnitudes $k] <= $corner} {
+            set fp [log_interpolate {*}[lrange $magnitudes $k-1 $k] {*}[lrange $frequencies $k-1 $k] $corner]
+            break
         }
-        set x [expr {$f*$f}]
-        set y [expr {1.0/$magnitude2}]
-        set sx [expr {$sx + $x}]
-        set sy [expr {$sy + $y}]
-        set sxx [expr {$sxx + $x*$x}]
-        set sxy [expr {$sxy + $x*$y}]
     }
-    set determinant [expr {$count*$sxx - $sx*$sx}]
-    if {$determinant <= 0} {
-        error "pole_fit: the frequencies are all the same"
+    if {$fp eq ""} {
+        error "pole_fit: the magnitude never falls 3 dB up to [lindex $frequencies end] Hz"
     }
-    set slope [expr {($count*$sxy - $sx*$sy)/$determinant}]
-    set intercept [expr {($sy - $slope*$sx)/$count}]
-    if {$intercept <= 0 || $slope <= 0} {
-        error "pole_fit: the magnitude does not fall with frequency, so no pole is found below [lindex $frequencies end] Hz"
+    set below [lsearch -real -sorted -bisect $frequencies $intermediate]
+    if {$below < 0 || $below >= $count - 1} {
+        error "pole_fit: the IF $intermediate Hz lies outside the sweep"
     }
-    set first [lindex [lsort -real -indices $frequencies] 0]
-    set sign [expr {[lindex $reals $first] < 0 ? -1 : 1}]
-    return [list [expr {$sign/sqrt($intercept)}] [expr {sqrt($intercept/$slope)}]]
+    set atIf [log_interpolate {*}[lrange $frequencies $below $below+1] {*}[lrange $magnitudes $below $below+1] $intermediate]
+    return [list [expr {$sign*$atIf*sqrt(1 + ($intermediate/$fp)**2)}] $fp]
 }
 
-# Fundamental amplitude of the output limit y = x/(1 + (x/limit)^(2 sharpness))^(1/(2 sharpness))
-# at x = amplitude cos(theta); sharpness 1 is soft, and a large one is a hard clip.
+# y at x on the straight line through (x0, y0) and (x1, y1) in log-log
+proc fit::log_interpolate {x0 x1 y0 y1 x} {
+    set fraction [expr {(log($x) - log($x0))/(log($x1) - log($x0))}]
+    return [expr {exp(log($y0) + $fraction*(log($y1) - log($y0)))}]
+}
+
+# LIMITS
+# x/(1 + (x/limit)^(2 sharpness))^(1/(2 sharpness)): sharpness 1 is soft, and a large one is a hard clip
+proc fit::limit {x limit sharpness} {
+    return [expr {$x/(1 + ($x*$x/($limit*$limit))**$sharpness)**(0.5/$sharpness)}]
+}
+
 proc fit::limiter_fundamental {amplitude limit sharpness} {
     set count 64
     set sum 0.0
     for {set k 0} {$k < $count} {incr k} {
         set c [expr {cos(2*acos(-1)*($k + 0.5)/$count)}]
-        set x [expr {$amplitude*$c}]
-        set y [expr {$x/(1 + ($x*$x/($limit*$limit))**$sharpness)**(0.5/$sharpness)}]
-        set sum [expr {$sum + $y*$c}]
+        set sum [expr {$sum + [limit [expr {$amplitude*$c}] $limit $sharpness]*$c}]
     }
     return [expr {2*$sum/$count}]
 }

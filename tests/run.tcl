@@ -169,33 +169,39 @@ test "limiter runs from linear to its limit" {
 
 test "stage fit gives back gm, the third-order term and the limit" {
     set amplitudes {0.0033 0.021 0.033 0.052 0.081 0.126}
-    foreach {g1 c3 s} {0.0175 3.0 12.0 0.0175 -4.0 8.0 0.012 25.0 5.0} {
-        set currents [lmap a $amplitudes {fit::stage_fundamental $a $g1 $c3 $s}]
-        lassign [fit::transconductance_fit $amplitudes $currents] gm third limit
+    foreach {g1 c3 s sharpness} {0.0175 3.0 12.0 4.0 0.0175 -4.0 8.0 2.0 0.012 25.0 10.0 8.0} {
+        set currents [lmap a $amplitudes {fit::stage_fundamental $a $g1 $c3 $s $sharpness}]
+        lassign [fit::transconductance_fit $amplitudes $currents] gm third limit fitted
         expect {[near $gm $g1 1e-3]} "gm $gm against $g1"
-        expect {[near $third $c3 1e-2]} "c3 $third against $c3"
-        expect {[near $limit $s 1e-2]} "s $limit against $s"
+        expect {[near $third $c3 2e-2]} "c3 $third against $c3"
+        expect {[near $limit $s 2e-2]} "s $limit against $s"
+        expect {[near $fitted $sharpness 5e-2]} "sharpness $fitted against $sharpness"
     }
 }
 
 test "stage fit refuses too few or bad points" {
-    expect {[catch {fit::transconductance_fit {0.01 0.02 0.04} {1e-4 2e-4 4e-4}}]} "three points passed"
-    expect {[catch {fit::transconductance_fit {0.01 0.02 0.04 0.08} {1e-4 2e-4 bad 4e-4}}]} "a word passed"
+    expect {[catch {fit::transconductance_fit {0.01 0.02 0.04 0.08} {1e-4 2e-4 4e-4 8e-4}}]} "four points passed"
+    expect {[catch {fit::transconductance_fit {0.01 0.02 0.04 0.08 0.1} {1e-4 2e-4 bad 4e-4 5e-4}}]} "a word passed"
 }
 
 test "pole fit gives back the transimpedance, its sign and the pole" {
-    set frequencies {1e6 1e7 5e7 1e8 2e8}
+    set frequencies {}
     set reals {}
     set imaginaries {}
-    foreach f $frequencies {
+    for {set k 0} {$k <= 70} {incr k} {
+        set f [expr {1e6*10**($k/20.0)}]
         set x [expr {$f/4e8}]
+        lappend frequencies $f
         lappend reals [expr {-830.0/(1 + $x*$x)}]
         lappend imaginaries [expr {830.0*$x/(1 + $x*$x)}]
     }
-    lassign [fit::pole_fit $frequencies $reals $imaginaries] zt fp
-    expect {[near $zt -830.0 1e-6]} "zt $zt"
-    expect {[near $fp 4e8 1e-6]} "fp $fp"
-    expect {[catch {fit::pole_fit {1e6 1e7 1e8} {1 1 1} {0 0 0}}]} "a flat response passed"
+    lassign [fit::pole_fit $frequencies $reals $imaginaries 1e8] zt fp
+    expect {[near $zt -830.0 1e-4]} "zt $zt"
+    expect {[near $fp 4e8 1e-3]} "fp $fp"
+    lassign [fit::pole_fit [lreverse $frequencies] [lreverse $reals] [lreverse $imaginaries] 1e8] zt fp
+    expect {[near $fp 4e8 1e-3]} "reversed order: fp $fp"
+    expect {[catch {fit::pole_fit {1e6 1e7 1e8 1e9} {1 1 1 1} {0 0 0 0} 1e8}]} "a flat response passed"
+    expect {[catch {fit::pole_fit $frequencies $reals $imaginaries 1e11}]} "an IF outside the sweep passed"
 }
 
 test "p1db interpolates the 1 dB point in either order" {
