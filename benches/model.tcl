@@ -247,13 +247,10 @@ $control.endc"]
         append card [format " %s=%.6g" $name $value]
     }
 
-    # TRANSISTOR CHAIN AT -30 AND -16 DBM
-    # The conversion bench's run: one IF period after 30 ns of settling
-    set control ""
-    foreach level {-30 -16} {
-        append control "alterparam prf=$level\nreset\nrun\nwrdata chain_[expr {abs($level)}].txt v(rf) v(if_out)\n"
-    }
-    simulate chain [chain_deck "transistor chain at -30 and -16 dBm" ".param prf=-30
+    # TRANSISTOR CHAIN AT -30 DBM
+    # The conversion bench's run: one IF period after 30 ns of settling. The -16 dBm point for the
+    # compression check comes from the fit's own -16 dBm run above.
+    simulate chain [chain_deck "transistor chain at -30 dBm" {.param prf=-30
 .tran 1p 40n 30n 2p
 .save v(rf) v(if_out)
 
@@ -262,7 +259,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-$control.endc"]
+run
+wrdata chain_30.txt v(rf) v(if_out)
+.endc}]
 
     # MODEL LEVEL SWEEP
     set control ""
@@ -286,8 +285,8 @@ $control.endc"]
         lappend gains [expr {20*log10([fourier_of $columns v(if_out) $ifFrequency]/[fourier_of $columns v(rf) $rfFrequency])}]
     }
     set chainGains {}
-    foreach level {-30 -16} {
-        set columns [window chain_[expr {abs($level)}] {v(rf) v(if_out)}]
+    foreach {run saved} [list chain_30 {v(rf) v(if_out)} rf_16 $vectors] {
+        set columns [window $run $saved]
         lappend chainGains [expr {20*log10([fourier_of $columns v(if_out) $ifFrequency]/[fourier_of $columns v(rf) $rfFrequency])}]
     }
     set p1db [fit::p1db $sweepLevels $gains]

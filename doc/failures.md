@@ -101,3 +101,32 @@ Figures name the run that gave them; "sandbox" means a plain ngspice deck run ou
   because shorted dummies are dropped. The tie now crosses the full ring width.
 - **Magic's `plot pnm` under `-dnull` drew only contact marks.** No display styles are loaded without a
   display. `make png` runs Magic with `-d XR` under xvfb-run.
+
+## Model
+
+- **The model compressed 0.3 dB at -16 dBm, where the transistors do not.** The first output limit was
+  vsat tanh(v/vsat), and the IF amplifier clips much harder than a tanh: at tt its 100 MHz swing is 0.87 V for a
+  linear 0.9 V and 1.01 V for a linear 1.5 V. The tanh fitted to those runs gave 19.00 dB at -16 dBm against
+  19.30 dB on the transistors, and a P1dB of -12.0 dBm. The limit is now x/(1 + (x/vsat)^(2n))^(1/(2n)) with the
+  sharpness n fitted as well (14 at tt).
+- **RF levels from -40 to -12 dBm could not fix the input stage's compression.** At tt the quad's IF current
+  over the RF pin voltage stays within 1% up to -12 dBm, then falls 9% at -8 dBm and 51% at -4 dBm (sandbox).
+  The fit now includes -8 dBm.
+- **A tanh limit with a cubic term could not follow the input stage at slow_cold.** The stage there is flat to
+  -16 dBm, rises 5% at -12 dBm and falls 23% at -8 dBm. The best compromise was 2% low at -40 dBm and 3% high at
+  -16 dBm, so gain_error_db read -0.15 dB, the model's gain at -16 dBm stood 0.27 dB above the transistors',
+  and that expansion gave an IIP3 of -5.1 dBm. The stage now has the same sharp limit as the output, which
+  adds no cubic term at small signal once its sharpness exceeds 1, and the worst fit error is 1.1%.
+- **The model's level sweep scattered by 0.1 dB at small signal.** At reltol=1e-4 the 1.28 V output level sets
+  the error bound, and the -40 dBm gain that the P1dB is taken from sat 0.1 dB above the plateau. The model
+  decks run at reltol=1e-6, with a scatter within 0.01 dB.
+- **The fast_hot IF path showed no pole below 200 MHz.** Its transimpedance rises from 762 ohm at 50 MHz to
+  802 ohm at 200 MHz, so a one-pole least-squares fit up to 200 MHz failed. The pole is now the 3 dB point of a
+  sweep to 3 GHz, and the transimpedance is set to meet the sweep at 100 MHz.
+- **Three guards of the bench failed good runs.** At slow_cold the IF swing falls past the limit (0.776 V, then
+  0.771 V, as the output level rises from 1.28 to 1.37 V), so a check that every larger drive gave a larger
+  swing failed; only the two linear swings are compared now. At slow_cold the input's compression moved the
+  -8 dBm RF pin 0.54 dB off a fixed step from -40 dBm; the steps are now checked run to run within 1 dB, which
+  a drive that did not take misses by 4 dB. At fast_hot the operating point prints 'Warning: singular matrix'
+  for the extracted core's dummy HBTs (every terminal on vss) before gmin stepping completes, and the log scan
+  took it for a failure; it no longer matches warnings.
