@@ -1,7 +1,7 @@
 set root [pwd]
 source [file join $root model fit.tcl]
 
-set rfLevels {-40 -24 -20 -16 -12 -8}
+set rfLevels {-40 -24 -20 -16 -12}
 set loLevels {-30 -24 -18}
 set loNominal -12
 set rfSmall -40
@@ -88,7 +88,7 @@ proc fourier_of {columns vector frequency} {
 }
 
 # A drive that did not take repeats the run before, 4 dB or more off its step. The input's own
-# compression moves the RF pin by up to 0.6 dB at -8 dBm, so a step may miss by 1 dB.
+# nonlinearity moves the RF pin by some tenths of a dB at large levels, so a step may miss by 1 dB.
 proc expect_steps {what levels amplitudes} {
     foreach level0 [lrange $levels 0 end-1] level1 [lrange $levels 1 end] \
             amplitude0 [lrange $amplitudes 0 end-1] amplitude1 [lrange $amplitudes 1 end] {

@@ -215,9 +215,11 @@ proc fit::stage_fundamental {amplitude g1 c3 s sharpness} {
     return [expr {2*$g1*$sum/$count}]
 }
 
-# Fits fundamentals(amplitudes) with the stage above by relative least squares; returns
-# {g1 c3 s sharpness}. c3 is kept above -1/(12 A^2), A the largest amplitude, so that v + c3 v^3
-# rises to twice the fitted range and the model's level sweep never runs over its fold.
+# Fits fundamentals(amplitudes) with the stage above; returns {g1 c3 s sharpness}. g1 meets the
+# smallest amplitude exactly, and the shape takes relative least squares over the rest, so that a
+# stage that dips and recovers at large signal cannot pull the small-signal gain along. c3 is kept
+# above -1/(12 A^2), A the largest amplitude, so that v + c3 v^3 rises to twice the fitted range and
+# the model's level sweep never runs over its fold.
 proc fit::transconductance_fit {amplitudes fundamentals} {
     set count [llength $amplitudes]
     if {$count < 5 || $count != [llength $fundamentals]} {
@@ -252,8 +254,7 @@ proc fit::transconductance_fit {amplitudes fundamentals} {
     return [list $g1 [expr {$u/($largest*$largest)}] [expr {$w/$largest}] [expr {exp($logSharpness)}]]
 }
 
-# Relative squared error and the best g1 for the scaled unknowns; out of bounds costs more
-# than any fit.
+# Relative squared error and g1 for the scaled unknowns; out of bounds costs more than any fit.
 proc fit::stage_residual {amplitudes fundamentals largest u w logSharpness} {
     if {$u < -1.0/12 || $w < 0 || $logSharpness < 0 || $logSharpness > log(50.0)} {
         return [list 1e30 0]
@@ -264,13 +265,8 @@ proc fit::stage_residual {amplitudes fundamentals largest u w logSharpness} {
     foreach amplitude $amplitudes current $fundamentals {
         lappend shape [expr {[stage_fundamental $amplitude 1.0 $c3 $s [expr {exp($logSharpness)}]]/$current}]
     }
-    set numerator 0.0
-    set denominator 0.0
-    foreach value $shape {
-        set numerator [expr {$numerator + $value}]
-        set denominator [expr {$denominator + $value*$value}]
-    }
-    set g1 [expr {$numerator/$denominator}]
+    set smallest [lindex [lsort -real -indices $amplitudes] 0]
+    set g1 [expr {1.0/[lindex $shape $smallest]}]
     set error 0.0
     foreach value $shape {
         set error [expr {$error + ($g1*$value - 1)**2}]
