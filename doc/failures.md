@@ -109,14 +109,16 @@ Figures name the run that gave them; "sandbox" means a plain ngspice deck run ou
   linear 0.9 V and 1.01 V for a linear 1.5 V. The tanh fitted to those runs gave 19.00 dB at -16 dBm against
   19.30 dB on the transistors, and a P1dB of -12.0 dBm. The limit is now x/(1 + (x/vsat)^(2n))^(1/(2n)) with the
   sharpness n fitted as well (14 at tt).
-- **RF levels from -40 to -12 dBm could not fix the input stage's compression.** At tt the quad's IF current
-  over the RF pin voltage stays within 1% up to -12 dBm, then falls 9% at -8 dBm and 51% at -4 dBm (sandbox).
-  The fit now includes -8 dBm.
-- **A tanh limit with a cubic term could not follow the input stage at slow_cold.** The stage there is flat to
-  -16 dBm, rises 5% at -12 dBm and falls 23% at -8 dBm. The best compromise was 2% low at -40 dBm and 3% high at
-  -16 dBm, so gain_error_db read -0.15 dB, the model's gain at -16 dBm stood 0.27 dB above the transistors',
-  and that expansion gave an IIP3 of -5.1 dBm. The stage now has the same sharp limit as the output, which
-  adds no cubic term at small signal once its sharpness exceeds 1, and the worst fit error is 1.1%.
+- **A -8 dBm point misled the input stage's fit.** From -40 to -12 dBm the quad's IF current over the RF pin
+  voltage stays within 1% at tt and falls 9% only at -8 dBm (sandbox), so -8 dBm was added to find the stage's
+  compression. At slow_cold the stage is flat to -16 dBm, rises 5% at -12 dBm and falls 23% at -8 dBm, and a
+  tanh limit with a cubic term met that only by a compromise 2% low at -40 dBm and 3% high at -16 dBm:
+  gain_error_db read -0.15 dB, and the false expansion gave an IIP3 of -5.1 dBm. A quad starved by too much
+  injection dips 26% by -16 dBm and recovers by -8 dBm, which no monotonic stage follows, and that fit missed
+  the starvation (a P1dB of -5.9 dBm at tt against 2.3 dB of compression at -16 dBm on the transistors). The fit
+  now takes -40 to -12 dBm, where the P1dB limit lies, holds gm to the -40 dBm point, and limits the stage with
+  the same sharp form as the output. Beyond -12 dBm only the IF amplifier's limit compresses the model, which
+  at tt gives a P1dB of -9.3 dBm, as a transistor sweep does (sandbox).
 - **The model's level sweep scattered by 0.1 dB at small signal.** At reltol=1e-4 the 1.28 V output level sets
   the error bound, and the -40 dBm gain that the P1dB is taken from sat 0.1 dB above the plateau. The model
   decks run at reltol=1e-6, with a scatter within 0.01 dB.
@@ -126,7 +128,7 @@ Figures name the run that gave them; "sandbox" means a plain ngspice deck run ou
 - **Three guards of the bench failed good runs.** At slow_cold the IF swing falls past the limit (0.776 V, then
   0.771 V, as the output level rises from 1.28 to 1.37 V), so a check that every larger drive gave a larger
   swing failed; only the two linear swings are compared now. At slow_cold the input's compression moved the
-  -8 dBm RF pin 0.54 dB off a fixed step from -40 dBm; the steps are now checked run to run within 1 dB, which
-  a drive that did not take misses by 4 dB. At fast_hot the operating point prints 'Warning: singular matrix'
+  RF pin at -8 dBm, then in the fit, 0.54 dB off a fixed step from -40 dBm; the steps are now checked run to
+  run within 1 dB, which a drive that did not take misses by 4 dB. At fast_hot the operating point prints 'Warning: singular matrix'
   for the extracted core's dummy HBTs (every terminal on vss) before gmin stepping completes, and the log scan
   took it for a failure; it no longer matches warnings.
