@@ -7,8 +7,8 @@ module comet_mixer(rf, lop, lon, if_out);
     electrical collector;  // differential IF voltage ahead of the amplifier's limit, on a 1 ohm node
 
     // PORTS
-    parameter real rin = 50 from (0:inf);       // RF input resistance at 5.8 GHz, ohm
-    parameter real rlo = 50 from (0:inf);       // each LO port to ground, ohm
+    parameter real rin = 50 from (0:inf);       // RF input resistance, giving the pin the chain's share of the source at 5.8 GHz, ohm
+    parameter real rlo = 50 from (0:inf);       // each LO port to ground, likewise at 5.7 GHz, ohm
     parameter real rout = 1 from (0:inf);       // IF output, stiff: the fitted transimpedance already carries the load
 
     // INPUT STAGE
