@@ -90,6 +90,32 @@ Figures name the run that gave them; "sandbox" means a plain ngspice deck run ou
   fast_hot. The pair's gm fell from 2.5 to 1.6 mS, and the output noise rose from 27.1 to 28.9 nV/rtHz
   (nf_ssb 16.1 to 16.6 dB, noise bench at tt). The row if_level_sigma stays missed until the vref mirror and
   the CTAT branch are matched better.
+- **The third attempt at the level spread was not kept.** We tried two changes and measured each on its own
+  on the level bench (extracted core, `signoff sim signoff/mixer.toml level --corner
+  tt,slow_cold,fast_hot --samples 10 -j 2`):
+
+  | Change                            | tt      | slow_cold | fast_hot |
+  |-----------------------------------|---------|-----------|----------|
+  | none (as recorded above)          | 11.2 mV | 11.6 mV   | 11.7 mV  |
+  | larger IF pair and fold PMOS      | 11.0 mV | 11.2 mV   | 11.5 mV  |
+  | larger PTAT core and CTAT mirror  | 16.7 mV | 15.8 mV   | 18.7 mV  |
+
+  - The IF amplifier change drew XM1/XM2 at 56 um (0.9 um) and XMF1/XMF2 at 120 um by 1.8 um, with XMPF at
+    7 um by 1.8 um. It cost the signal loop its margin (35.1, 36.4 and 34.7 degrees on the loop bench, run
+    with the bias change in as well) and raised the flatness to 1.18, 1.12 and 1.35 dB (if_path bench), at
+    tt, slow_cold and fast_hot, schematic.
+  - The bias change drew the PTAT core as 16 and 128 Nx=1 instances, and the CTAT mirror (XPctatref, XPrefc,
+    XPqbc, XPlbc) at l=4u and twice the width. Over sandbox operating points of the bias alone (tt, 27 C,
+    3.3 V) vref spread by 7.7 mV against 10.3 mV over seeds 1 to 30, and by 8.2 mV against 10.5 mV over
+    seeds 31 to 100. Nominal vref moved by at most 0.5 mV at -40, 27 and 125 C. The if_path, loop and
+    startup benches held (flatness at most 0.12 dB, least margin 57.6 degrees at fast_hot).
+  - The bias change still read worse on the level bench, because the 72 added instances shift every later
+    mismatch draw, so the ten samples are new draws. In the worst one (tt, seed 6) vref sat
+    18 mV under its nominal level and the IF amplifier's own offset took the output a further 24.6 mV down.
+
+  Not fixed. With ten samples the sigma itself is only known to about 24%, so the true spread must lie well
+  under 10 mV. That needs both vref (about 8 mV) and the amplifier's offset (about 9 mV) made smaller, and
+  the larger amplifier devices then need a new compensation for the signal loop.
 
 - **The 100 MHz peak grew to 0.18 dB at fast_hot once XMPJ left pos.** Its drain (about 50 fF) had damped the
   closed-loop peak. A 75 fF MIM on pos brought it back to 0.10 dB, but once the output source was raised for
