@@ -14,7 +14,7 @@ tt: layout
 test:
 	tclsh tests/run.tcl
 
-signoff: layout
+signoff: layout model
 	$(SIGNOFF) run signoff/mixer_core.toml
 	$(SIGNOFF) run $(CONFIG)
 

@@ -84,15 +84,18 @@ signed off. SIGNOFF OPEN means that everything that failed is on the pending lis
 make tt               # the core's GDS, then the whole chain at the typical corner, every bench, figures printed
 make test             # the project's own tests
 make layout           # build/gds/mixer_core.gds from layout/mixer_core.tcl
-make signoff          # both configurations, the drawn core's and the chain's
+make signoff          # the model, then both configurations, the drawn core's and the chain's
 make crossings        # the blocks' shortest benches at the corner crossings, outside CI
 make isolation-floor  # the isolation bench's numerical floor, outside CI
 make png              # redraws doc/mixer_core_layout.png
+make model            # build/model/comet_mixer.osdi from model/comet_mixer.va (OpenVAF)
+make plots            # redraws the datasheet's plots from a sign-off run (PLOT_RUN=build/signoff/mixer)
 ```
 
 `make tt` exits non-zero while a row that it runs is missed; today that is quad_trough from the vce bench.
-`.ci/run` runs the tests, builds the layout, runs `signoff run` on every configuration in signoff/ and prints
-the open items.
+`.ci/run` runs the tests, builds the layout and the model, runs `signoff run` on every configuration in
+signoff/ and prints the open items. The IP holds no logic, so there is no logic bench, no Verilog and no
+OpenROAD flow.
 
 ## Layout of the repository
 
@@ -100,11 +103,12 @@ the open items.
 |---|---|
 | cells | one SPICE subcircuit a block: mixer_core (input stage and quad, flat), lo_buffer, bias, rail, if_amp, comet_mixer |
 | layout | the Magic script that draws mixer_core, and the one that plots it |
-| benches | ngspice decks, one for each row of the specification, the IF path, compression and the isolation floor |
+| benches | ngspice decks, one for each row of the specification, the IF path, the IF level, compression and the isolation floor; ports.inc and gain.inc, which they share; the model's command bench (model.tcl) and the noise bench's ranking script |
+| model | the Verilog-A model (comet_mixer.va) and the arithmetic of its fit (fit.tcl) |
 | signoff | the configurations, the cells they share, the locked limits (equal copies) and the pending list |
 | crossings | the corner crossings, a configuration that CI does not run |
 | tests | netlist and deck checks, planted faults and their cases |
-| doc | the design review table, the design failures, the layout notes and the crossings |
+| doc | the datasheet and its plots (plots.tcl draws them), the port note, the design review table, the design failures, the layout notes and the crossings |
 
 ## Ports
 
