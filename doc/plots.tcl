@@ -1,4 +1,5 @@
 #!/usr/bin/env tclsh
+package require csv
 
 namespace eval plots {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -84,7 +85,11 @@ proc plots::read_values {path} {
     set number 1
     foreach line [lrange $lines 1 end] {
         incr number
-        set fields [split $line ,]
+        # A sigma row quotes its where field, which holds a comma.
+        if {![csv::iscomplete $line]} {
+            error "$path:$number: open quote in '$line'"
+        }
+        set fields [csv::split $line]
         if {[llength $fields] != 5} {
             error "$path:$number: [llength $fields] fields in '$line'"
         }

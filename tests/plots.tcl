@@ -96,6 +96,7 @@ set values [scratch_file build/full/spec/values.csv [join {
     "gain,slow_cold temp=125 vdd=3.0,18.4,dB,schematic"
     "gain,tt temp=-40 vdd=3.0,19.8,dB,schematic"
     "gain,slow_cold,19.4,dB,schematic"
+    {if_level_sigma,"tt, sigma of 10 samples",11.2,mV,schematic}
 } \n]\n]
 
 test "plots: gain rows become one line a corner and supply" {
@@ -106,6 +107,12 @@ test "plots: gain rows become one line a corner and supply" {
         {slow_cold 3.0 {{-40.0 19.4} {125.0 18.4}}}
     }
     expect {$series eq [lmap line $expected {set line}]} "got: $series"
+}
+
+test "plots: a quoted where field keeps its comma" {
+    set rows [plots::read_values $values]
+    set sigma [lsearch -inline -index 0 $rows if_level_sigma]
+    expect {[lindex $sigma 1] eq "tt, sigma of 10 samples" && [lindex $sigma 2] == 11.2} "got: $sigma"
 }
 
 test "plots: gain rows name their run folders" {
@@ -125,6 +132,8 @@ test "plots: a missing or garbled values.csv fails" {
     refused {plots::read_values $path} "*header*"
     set path [scratch_file short.csv "row,where,value,unit,netlist\ngain,tt,19.4,dB\n"]
     refused {plots::read_values $path} "*4 fields*"
+    set path [scratch_file quote.csv "row,where,value,unit,netlist\nif_level_sigma,\"tt, sigma,11.2,mV,schematic\n"]
+    refused {plots::read_values $path} "*open quote*"
     set path [scratch_file nan.csv "row,where,value,unit,netlist\ngain,tt,nan,dB,schematic\n"]
     refused {plots::read_values $path} "*not a number*"
     set path [scratch_file empty.csv "row,where,value,unit,netlist\n"]

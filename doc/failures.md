@@ -212,3 +212,10 @@ Figures name the run that gave them; "sandbox" means a plain ngspice deck run ou
   run within 1 dB, which a drive that did not take misses by 4 dB. At fast_hot the operating point prints 'Warning: singular matrix'
   for the extracted core's dummy HBTs (every terminal on vss) before gmin stepping completes, and the log scan
   took it for a failure; it no longer matches warnings.
+
+## Datasheet
+
+- **The plot script stopped on the first full run that held the level row.** A sigma row's where field reads
+  "tt, sigma of 10 samples", which values.csv quotes because of its comma, and the script split each line on
+  every comma. It now reads each line with tcllib's csv package, refuses a line with an open quote, and its
+  tests hold a quoted field.
