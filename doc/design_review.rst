@@ -69,7 +69,7 @@ simulate its extracted netlist with the other blocks as schematics.
      - The gain spread left out the IF amplifier.
      - IF gain from a matched rppd ratio; droop below 0.2 dB at 100 MHz.
      - Rows if_gain (-0.07 dB at tt, within 0.005 dB over corners) and if_flatness (0.03 dB at tt, worst
-       0.08 dB); gain spread 1.75 dB over all corners.
+       0.08 dB); gain spread 1.75 dB over all corners (schematic run of the first cut).
    * - R10
      - high
      - The start-up bench could not finish within CI.
@@ -163,16 +163,15 @@ missed.
        loop holds at the filtered vref, so no current enters the gain network and the IF stays DC-coupled.
        The loop bench breaks the new loop at XMLB's gate. The noise bench ranks its five largest
        contributors. Row if_level_sigma holds the level's sigma over 10 samples to 10 mV.
-     - Noise bench, extracted core: 27.1 nV/rtHz at tt, nf_ssb 16.1 dB at tt, 15.2 dB at slow_cold and
-       17.5 dB at fast_hot. The largest contributors at tt are Q7 and Q6 (10.4 and 10.1 nV/rtHz) and R2N,
-       R2P and R1P of the gain network (9.1, 9.0 and 7.6 nV/rtHz). Row if_level_sigma is missed: 25.6 mV
-       at tt (1.266 to 1.348 V), 20.8 mV at slow_cold and 33.8 mV at fast_hot (level bench, extracted
-       core), and 17.7 mV over 30 samples of another seed at tt, where the old path reads 21.4 mV. The
-       spread left is vref's own (21.8 mV at tt, most of it from the PTAT core's HBTs) and the
-       signal amplifier's offset (13.5 mV at the output). The new loop adds 1.3 mV. Row stability: level
-       loop 77.0 to 77.5 deg with its crossing near 6.5 MHz, the loop of the output source's current
-       80.2 to 88.8 deg, the signal loop 59.1 to 61.7 deg. if_flatness 0.09 dB and if_gain -0.04 dB at
-       worst.
+     - First rebuild (noise bench, extracted core): 27.1 nV/rtHz at tt, nf_ssb 16.1 dB, with the
+       level's sigma at 25.6, 20.8 and 33.8 mV (level bench). With the PTAT core split into separate
+       HBTs and the IF amplifier's pair, fold and mirror lengthened, ``signoff run signoff/mixer.toml
+       --out build/full-mixer2`` gives 28.9 nV/rtHz and nf_ssb 16.6 dB at tt (15.7 to 18.0 dB over the
+       corners), led by Q7 and Q6 (10.4 and 10.1 nV/rtHz) and R2N, R2P and R1P of the gain network (9.1,
+       9.1 and 7.6 nV/rtHz). Row if_level_sigma reads 11.2, 11.6 and 11.7 mV and stays missed after
+       three recorded attempts (doc/failures.md). Row stability: IF signal loop 57.6 to 58.9 deg, level
+       loop 77.0 to 77.5 deg, output current loop 80.2 to 88.8 deg. if_flatness 0.12 dB and if_gain
+       -0.02 dB at worst.
 
 The plan of the drawn core was reviewed once more before drawing.
 

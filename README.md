@@ -21,58 +21,62 @@ a DC-coupled single-ended IF (DC to 100 MHz) into 1 kohm || 2 pF. The supply is 
 
 ## Results
 
-Every row of the specification, from one run of `signoff run signoff/mixer.toml -j 6` on the tree as committed
-(bench, corner and point named in the table). mixer_core is drawn (layout/mixer_core.tcl) and every bench of
-that run simulates its extracted netlist, with capacitance only. The bias, rail, LO buffer and IF amplifier
-stay schematics with estimated wire loads, and the wire loads outside the core sit in comet_mixer.spice. The
-sign-off's table therefore labels each figure "schematic", because not every block of the run is extracted.
-`make tt` repeats the tt runs.
+Every row of the specification, from one run of `signoff run signoff/mixer.toml -j 6 --out build/full-mixer2`
+on the tree as committed (bench, corner and point named in the table). mixer_core is drawn
+(layout/mixer_core.tcl) and every bench of that run simulates its extracted netlist, with capacitance only.
+The bias, rail, LO buffer and IF amplifier stay schematics with estimated wire loads, and the wire loads outside
+the core sit in comet_mixer.spice. The sign-off's table therefore labels each figure "schematic", because not
+every block of the run is extracted. Model rows come from the Verilog-A model fitted in the same run at each
+corner. `make tt` repeats the tt runs of the transistor benches. doc/datasheet.md gives minimum, typical and
+maximum of every row.
 
 | row | limit | tt figure | status | netlist | bench and point |
 |---|---|---|---|---|---|
-| s11 | at most -10 dB | -14.8 dB | met at every corner (worst -13.15 dB) | extracted core | s11, tt, 27 C, 3.0 and 3.6 V |
-| gain | at least 15 dB | 19.39 dB | met at every corner (worst 18.37 dB) | extracted core | conversion, tt, 27 C, 3.3 V |
-| gain spread | at most 4 dB | 1.72 dB over all corners | met | extracted core | gain and gain_peak rows |
-| lo_rf_isolation | at least 35 dB | 66.0 dB, worst of 10 samples | met at every corner (worst 64.2 dB) | extracted core | isolation, tt, mismatch samples 1-10 |
-| vce_peak | at most 1.5 V | 1.378 V | met at every corner (worst 1.419 V) | extracted core | vce, tt, 27 C, 3.6 V |
-| p1db | at least -16 dBm | not built | open: the model is later work | model | model |
-| model_agreement | within 1 dB | not built | open: the model is later work | model | model |
-| power | at most 40 mW | 27.0 mW | met | extracted core | power, tt, 27 C, 3.3 V |
-| startup | at least 15 dB | 19.31 dB | met at every corner (worst 19.05 dB) | extracted core | startup, tt, 27 C, 3.3 V |
-| function_tt | at least 15 dB | 19.39 dB | met | extracted core | conversion, tt, 27 C, 3.3 V |
-| function | at least 15 dB | 19.39 dB | met at every corner (worst 19.15 dB) | extracted core | conversion, each corner's own supply and temperature |
-| stability | at least 45 deg | 58.7 deg | met at every corner (worst 57.6 deg) | extracted core | loop, tt, 27 C, 3.3 V |
-| iip3 (stretch) | at least -4 dBm | not built | open: the model is later work | model | model |
-| nf_ssb (stretch) | at most 15 dB | 25.7 dB (estimate) | missed (24.6 to 26.5 dB) | extracted core | noise, tt, 27 C, 3.3 V |
+| s11 | at most -10 dB | -14.80 dB | met at every corner (worst -13.11 dB) | extracted core | s11, tt, 27 C, 3.0 and 3.6 V |
+| gain | at least 15 dB | 19.46 dB | met at every corner (worst 18.18 dB) | extracted core | conversion, tt, 27 C, 3.3 V |
+| gain spread | at most 4 dB | 2.09 dB over all corners | met | extracted core | gain and gain_peak rows |
+| lo_rf_isolation | at least 35 dB | 69.4 dB, worst of 10 samples | met at every corner (worst 67.8 dB) | extracted core | isolation, tt, mismatch samples 1-10 |
+| vce_peak | at most 1.5 V | 1.377 V | met at every corner (worst 1.417 V) | extracted core | vce, tt, 27 C, 3.6 V |
+| p1db | at least -16 dBm | -7.38 dBm | met at every corner (worst -9.67 dBm) | model | model, tt, 27 C, 3.3 V |
+| model_agreement | within 1 dB | -0.005 dB | met at every corner (-0.005 to +0.003 dB) | model against extracted core | model, tt, 27 C, 3.3 V, -30 dBm |
+| power | at most 40 mW | 31.0 mW | met | extracted core | power, tt, 27 C, 3.3 V |
+| startup | at least 15 dB | 19.38 dB | met at every corner (worst 19.16 dB) | extracted core | startup, tt, 27 C, 3.3 V |
+| function_tt | at least 15 dB | 19.46 dB | met | extracted core | conversion, tt, 27 C, 3.3 V |
+| function | at least 15 dB | 19.46 dB | met at every corner (worst 19.23 dB) | extracted core | conversion, each corner's own supply and temperature |
+| stability | at least 45 deg | 57.9 deg | met at every corner (worst 57.6 deg) | extracted core | loop, tt, 27 C, 3.3 V |
+| iip3 (stretch) | at least -4 dBm | 18.2 dBm | met at every corner (worst 1.2 dBm) | model | model, tt, 27 C, 3.3 V, two tones at -25 dBm |
+| nf_ssb (stretch) | at most 15 dB | 16.6 dB (estimate) | missed (15.7 to 18.0 dB) | extracted core | noise, tt, 27 C, 3.3 V |
 
 The drawn core has a configuration of its own, signoff/mixer_core.toml, from
 `signoff run signoff/mixer_core.toml -j 6`: DRC clean (the kit's KLayout deck), LVS matched, capacitance
 extracted, and the layout fault caught. Its S11 row is open, because the s11 bench runs the whole chain and
-the other blocks are not drawn. The same S11 on the extracted core is -14.8 dB at tt, 27 C and -13.15 dB at
+the other blocks are not drawn. The same S11 on the extracted core is -14.8 dB at tt, 27 C and -13.11 dB at
 worst. The core is 187.7 x 93.2 um (17,529 um2, reported only). doc/layout.md has the floorplan, the
 matching and the extracted capacitance against the estimates it replaced.
 
-The project adds its own rows in signoff/mixer.toml:
+The project adds its own rows in signoff/mixer.toml, judged in the same run:
 
 | row | limit | tt figure | status | netlist | bench and point |
 |---|---|---|---|---|---|
-| if_flatness | at most 0.2 dB | 0.03 dB | met at every corner (worst 0.08 dB) | schematic | if_path, tt, 27 C, 3.3 V |
-| if_gain | within 0.3 dB | -0.07 dB | met at every corner | schematic | if_path, tt, 27 C, 3.3 V |
+| if_flatness | at most 0.2 dB | 0.07 dB | met at every corner (worst 0.12 dB) | schematic | if_path, tt, 27 C, 3.3 V |
+| if_gain | within 0.3 dB | -0.015 dB | met at every corner | schematic | if_path, tt, 27 C, 3.3 V |
 | if_input_cm | 1.9 to 2.45 V | 2.17 V | met at every corner (2.05 to 2.25 V) | extracted core | conversion, tt, 27 C, 3.3 V |
-| compression | at least -1 dB | -0.07 dB | met at every corner (-0.20 to +0.17 dB) | extracted core | compression, tt, 27 C, 3.0 V |
-| quad_trough | at least 20 uA | 4.8 uA | missed (0.23 uA at slow_cold, -40 C) | extracted core | vce, tt, 27 C, 3.6 V |
+| compression | at least -1 dB | -0.09 dB | met at every corner (-0.23 to +0.16 dB) | extracted core | compression, tt, 27 C, 3.0 V |
+| quad_trough | at least 20 uA | 4.8 uA | missed (0.25 uA at slow_cold, -40 C) | extracted core | vce, tt, 27 C, 3.6 V |
+| if_level_sigma | at most 10 mV | 11.2 mV | missed after three attempts (11.2 to 11.7 mV) | extracted core | level, tt, mismatch samples 1-10 |
 
 Beside these rows the benches print figures that no row judges, at tt, 27 C: the LO drive at the quad bases
-(0.251 V peak differential at 3.3 V, 0.178 V at slow_cold, -40 C and 0.349 V at fast_hot, 125 C), the feed
-margin of Q5 and Q7 above the injection (46 uA at 3.6 V, 8.3 uA at slow_cold, -40 C), and the margins of the
-rail's loop (79.0 deg) and the bias's CTAT loop (79.3 deg), which the stability row takes with the IF
-amplifier's. The isolation bench reads down to about 117 dB, where the end points of its window leak twice
-the LO frequency into the LO bin, and the solver's own floor is near 167 dB (`make isolation-floor`, tt,
-27 C, 3.3 V, schematic), so every isolation figure above lies well clear of both.
+(0.250 V peak differential at 3.3 V, 0.177 V at slow_cold, -40 C and 0.348 V at fast_hot, 125 C), the IF
+output level (1.297 V), the five largest noise contributors (Q7 and Q6 of the core, then the IF amplifier's
+gain resistors), the model's gain at -16 dBm beside the transistor chain's, and the margin of each loop (IF
+signal 57.9 deg, IF level 77.2 deg, IF output current 84.4 deg, rail 79.0 deg, CTAT 79.3 deg). The isolation
+bench reads down to about 117 dB, where the end points of its window leak twice the LO frequency into the LO
+bin, and the solver's own floor is near 167 dB (`make isolation-floor`, tt, 27 C, 3.3 V, schematic), so every
+isolation figure above lies well clear of both.
 
 Open items, with their figures or reasons, are listed in signoff/pending, which CI prints. The crossings of
 process, passives, supply and temperature outside the three corners are run by `make crossings`, outside CI,
-and doc/crossings.md holds their figures. Every row is met there except quad_trough.
+and doc/crossings.md holds their figures. doc/port_note.md says what changed from the original design.
 
 ## Set-up and use
 
@@ -93,6 +97,7 @@ make plots            # redraws the datasheet's plots from a sign-off run (PLOT_
 ```
 
 `make tt` exits non-zero while a row that it runs is missed; today that is quad_trough from the vce bench.
+`make signoff` runs the model bench too, which takes about 5 minutes a corner on one core.
 `.ci/run` runs the tests, builds the layout and the model, runs `signoff run` on every configuration in
 signoff/ and prints the open items. The IP holds no logic, so there is no logic bench, no Verilog and no
 OpenROAD flow.
@@ -117,4 +122,4 @@ OpenROAD flow.
 | vdd, vss | supply and substrate | 3.0 to 3.6 V |
 | rf | single-ended RF input, 50 ohm, on-chip 4 pF MIM DC block | DC-free |
 | lop, lon | LO, two 50 ohm sources in antiphase, -12 dBm each at 5.7 GHz, on-chip DC blocks and 50 ohm terminations | DC-free |
-| if_out | single-ended IF, DC-coupled, into 1 kohm to vss in parallel with 2 pF | 1.28 V DC |
+| if_out | single-ended IF, DC-coupled, into 1 kohm to vss in parallel with 2 pF | 1.30 V DC |

@@ -96,12 +96,19 @@ if_amp is an sg13_hv CMOS amplifier, an NMOS input pair with a folded cascode an
 output with a PMOS current source. An NMOS follower cannot reach the top of the output swing at 3.0 V. The
 amplifier is closed as a four-resistor difference amplifier of matched rppd units, with 0 dB of gain. The
 path is DC-coupled from the quad collectors to if_out, with no capacitor in it, and drives 1 kohm in
-parallel with 2 pF at 1.28 V DC (conversion bench, tt, 27 C, 3.3 V). The quad collectors sit at 2.05 to
-2.25 V over the corners, inside the amplifier's 1.9 to 2.45 V input range (row if_input_cm).
+parallel with 2 pF. The quad collectors sit at 2.05 to 2.25 V over the corners, inside the amplifier's 1.9 to
+2.45 V input range (row if_input_cm).
 
-The IF gain is -0.07 dB and its droop at 100 MHz is 0.03 dB at tt, 0.08 dB at worst (if_path bench,
-schematic, amplifier alone). The full 1 V peak swing at 100 MHz and 3.0 V is not reached yet (1 dB
-compression near 0.85 V peak at slow_cold in a block run, schematic).
+The output level is the bias's vref (1.30 V). It passes a 100 kohm, 9.6 pF filter inside the amplifier, and a
+small follower loop copies it onto the return of the p-side gain resistor, so no current enters the gain
+network and the filter keeps vref's noise off the IF. An earlier level path injected a scaled copy of vref's
+current into the gain network, and it set most of the output noise. The output now sits at 1.297 V at tt,
+27 C, and its sigma over 10 mismatch samples is 11.2 to 11.7 mV over the corners (level bench), against the
+project's 10 mV.
+
+The IF gain is -0.015 dB and its droop at 100 MHz is 0.07 dB at tt, 0.12 dB at worst (if_path bench,
+schematic). A block run of the amplifier alone at 3.0 V (sandbox, schematic) compresses 0.11 dB at 1.0 V peak
+and 100 MHz at tt and fast_hot, and 0.48 dB at slow_cold.
 
 ## LO buffer
 
@@ -119,34 +126,31 @@ against a square LO.
 ## Figures
 
 The original's figures are the article's measurements (Section 3, LO -9 dBm, IF 100 MHz). Ours come from
-one run, `signoff run signoff/mixer.toml --out build/full-mixer`, in which mixer_core is simulated from its
-extracted layout (capacitance only) and the bias, rail, LO buffer and IF amplifier are schematics. The
-sign-off table labels these figures "schematic", because not every block is extracted.
+one run, `signoff run signoff/mixer.toml -j 6 --out build/full-mixer2`, in which mixer_core is simulated from
+its extracted layout (capacitance only) and the bias, rail, LO buffer and IF amplifier are schematics. The
+sign-off table labels these figures "schematic", because not every block is extracted. P1dB and IIP3 come
+from the Verilog-A model that the same run fitted at each corner.
 
 | figure | original, 0.8 um SiGe | comet-mixer | bench and point |
 |---|---|---|---|
 | RF and IF | 5.7 GHz to 100 MHz (also 2.4 and 5.2 GHz) | 5.8 GHz to 100 MHz | |
-| conversion gain | 25 dB at 5.7 GHz | 19.39 dB, 18.37 to 20.09 dB over all points | conversion, tt, 27 C, 3.3 V, and the gain row |
-| S11 | below -18 dB, DC to 20 GHz | -14.82 dB (highest over 5.0 to 6.5 GHz), -13.15 dB at the worst point | s11, tt, 27 C, and slow_cold, 125 C, 3.0 V |
-| input P1dB | -14 dBm | model, pending | model |
-| IIP3 | -6 dBm | model, pending | model |
-| SSB noise figure | not given | 25.7 dB (estimate), 24.6 to 26.5 dB over corners | noise, tt, 27 C, 3.3 V, quad frozen in each state |
-| LO-RF isolation | 47 dB at 5.7 GHz | 66.0 dB, 64.2 dB at the worst corner | isolation, worst of 10 mismatch samples, tt and fast_hot |
+| conversion gain | 25 dB at 5.7 GHz | 19.46 dB, 18.18 to 20.28 dB over all points | conversion, tt, 27 C, 3.3 V, and the gain row |
+| S11 | below -18 dB, DC to 20 GHz | -14.80 dB (highest over 5.0 to 6.5 GHz), -13.11 dB at the worst point | s11, tt, 27 C, and slow_cold, 125 C, 3.0 V |
+| input P1dB | -14 dBm | -7.4 dBm, -9.7 dBm at the worst corner (model) | model, tt and slow_cold |
+| IIP3 | -6 dBm | 18.2 dBm, 1.2 dBm at the worst corner (model) | model, tt and slow_cold |
+| SSB noise figure | not given | 16.6 dB (estimate), 15.7 to 18.0 dB over corners | noise, tt, 27 C, 3.3 V, quad frozen in each state |
+| LO-RF isolation | 47 dB at 5.7 GHz | 69.4 dB, 67.8 dB at the worst corner | isolation, worst of 10 mismatch samples, tt and fast_hot |
 | supply | 3.3 V | 3.0 to 3.6 V | |
-| power | not given | 27.0 mW (8.2 mA) | power, tt, 27 C, 3.3 V, LO on, RF off |
+| power | not given | 31.0 mW | power, tt, 27 C, 3.3 V, LO on, RF off |
 | LO level | -9 dBm | -9 dBm (-12 dBm a side) | |
 
-All our figures above are from the extracted core except the model rows. The gain falls by 0.9 to 1.0 dB from
--40 to 125 C at every corner and supply, and moves by less than 0.03 dB with the supply
-(doc/gain_temperature.png). P1dB and IIP3 will come from the Verilog-A model, fitted from transistor runs at
-each corner, and are not built yet. Until then the transistor chain's compression row is the nearest figure.
-Its gain at -16 dBm is within -0.20 to +0.17 dB of its gain at -30 dBm at 3.0 V and every corner and
-temperature (compression bench, extracted core).
+The gain falls by about 1 dB from -40 to 125 C at every corner and supply, and moves by less than 0.03 dB with
+the supply (doc/gain_temperature.png). Our P1dB is set by the IF amplifier's output swing, not by the input
+stage, and the model's third-order term is small at tt, so its IIP3 there is large and is not checked by a
+two-tone run on the transistors.
 
 The gap in gain is not split here, because the article gives neither its load resistors nor its IF
 amplifier's gain. Ours follows from R_L of about 1 kohm on the 2.6 V rail and a 0 dB IF amplifier. Our S11
 is set mostly by the shunt capacitance at the pad, the DC block's bottom plate and the diode branch
-(doc/failures.md). Its curves over frequency are in doc/s11_frequency.png, from
-`signoff sim signoff/mixer.toml s11 --corner tt,slow_cold,fast_hot --out build/doc-s11 -j 2`, whose 18
-figures equal those of the full run. The noise estimate is dominated by the IF amplifier's output-level path
-and the bias current it copies (C5 in doc/design_review.rst, later work).
+(doc/failures.md). Its curves over frequency are in doc/s11_frequency.png. The noise estimate is led by the
+input stage's Q6 and Q7 and the IF amplifier's 5 kohm gain resistors.
