@@ -57,8 +57,11 @@ ndut rf lop lon if_out comet
 }
 
 # One ngspice run in the corner's folder; a non-zero exit or any error line in its log fails it.
+# CONTROL_SETUP in a deck stands for its one thread and the wrdata format that the readers expect.
 proc simulate {name text} {
     global dir root
+    set setup "set num_threads=1\nset wr_singlescale\nset wr_vecnames\noption numdgt=9"
+    set text [string map [list CONTROL_SETUP $setup] $text]
     write_text [file join $dir $name.sp] $text
     set log [file join $dir $name.log]
     cd $dir
@@ -111,10 +114,7 @@ proc run_bench {} {
     simulate rf_port [chain_deck "rf port at 5.8 GHz, LO ports terminated" {.param rf_on=0 lo_on=0 rf_ac=1
 
 .control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=9
+CONTROL_SETUP
 ac lin 1 5.8g 5.8g
 let share = mag(v(rf)/v(rfs))
 wrdata rf_port.txt share
@@ -128,10 +128,7 @@ iqp xdut.ifp 0 dc 0 ac 0.5
 iqn xdut.ifn 0 dc 0 ac 0.5 180
 
 .control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=9
+CONTROL_SETUP
 ac dec 20 1meg 3g
 let real_part = real(v(if_out))
 let imaginary_part = imag(v(if_out))
@@ -158,10 +155,7 @@ iqn xdut.ifn 0 dc 0 sin(0 {-idrive/2} 100meg)
 .save v(if_out)
 
 .control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=9
+CONTROL_SETUP
 $control.endc"]
     set swings {}
     foreach index {1 2 3 4 5} {
@@ -197,10 +191,7 @@ $control.endc"]
 .save @q.xdut.xcore.xq3.qnpn13g2\[ic\] @q.xdut.xcore.xq4.qnpn13g2\[ic\]
 
 .control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=9
+CONTROL_SETUP
 $control.endc"]
 
     set vectors {v(rf) v(lop) v(lon) v(if_out) idiff}
@@ -255,10 +246,7 @@ $control.endc"]
 .save v(rf) v(if_out)
 
 .control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=9
+CONTROL_SETUP
 run
 wrdata chain_30.txt v(rf) v(if_out)
 .endc}]
@@ -273,10 +261,7 @@ wrdata chain_30.txt v(rf) v(if_out)
 
 .control
 PRE_OSDI
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=9
+CONTROL_SETUP
 $control.endc"]
 
     set gains {}
@@ -303,10 +288,7 @@ itone2 rfs rf dc 0 sin(0 $current 5.801g)
 
 .control
 PRE_OSDI
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=9
+CONTROL_SETUP
 run
 wrdata two_tone.txt v(if_out)
 .endc"]

@@ -5,13 +5,18 @@ namespace eval review {
 }
 
 # SPICE LINES
-proc review::read_lines {path} {
+proc review::read_text {path} {
     if {![file readable $path]} {
         error "cannot read $path"
     }
     set handle [open $path]
     set text [read $handle]
     close $handle
+    return $text
+}
+
+proc review::read_lines {path} {
+    set text [read_text $path]
     set lines {}
     foreach line [split $text \n] {
         if {[string match +* $line] && [llength $lines]} {
@@ -184,12 +189,7 @@ proc review::deck_probes {text collector emitter} {
 
 # Discrete-time operators in a Verilog-A file; OpenVAF compiles them and gets them wrong
 proc review::discrete_operators {path} {
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
+    set text [read_text $path]
     regsub -all {//[^\n]*} $text {} text
     regsub -all {/\*.*?\*/} $text {} text
     set found {}
