@@ -76,7 +76,8 @@ isolation figure above lies well clear of both.
 
 Open items, with their figures or reasons, are listed in signoff/pending, which CI prints. The crossings of
 process, passives, supply and temperature outside the three corners are run by `make crossings`, outside CI,
-and doc/crossings.md holds their figures. doc/port_note.md says what changed from the original design.
+and doc/crossings.md holds their figures. There quad_trough misses cold, and if_flatness reaches 0.26 dB at
+ff_wcs, 125 C, which is listed as crossing_if_flatness. doc/port_note.md says what changed from the original design.
 
 ## Set-up and use
 

@@ -189,3 +189,29 @@ feed margin of Q5 and Q7 above the injection is 8.2 uA at ff_wcs, -40 C, and 8.3
 least of the crossings. quad_trough meets its limit hot with bcs passives (23.3 to 23.6 uA) and misses cold
 everywhere and hot at ff_wcs (13.4 uA).
 
+
+## With the quiet level path
+
+The IF amplifier's level path was rebuilt (C5), the PTAT core was split into separate HBTs and the IF
+amplifier's pair, fold and mirror were lengthened, so we ran the same four commands once more, each at `-j 2`
+with the four in parallel (output in build/crossings). The core is extracted and the other blocks are
+schematics. Two rows now miss at crossings where the sign-off corners meet them.
+
+| row | limit | worst at the crossings | where |
+|---|---|---|---|
+| s11 | at most -10 dB | -13.11 dB | ff_wcs, 125 C, 3.0 V |
+| gain, function | at least 15 dB | 18.38 dB | ff_wcs, 125 C, 3.6 V |
+| gain_peak (stretch) | at most 40 dB | 20.19 dB | ss_bcs, -40 C, 3.0 V |
+| vce_peak | at most 1.5 V | 1.421 V | ff_wcs, 125 C, 3.6 V |
+| startup | at least 15 dB | 18.32 dB | ff_wcs, 125 C, 3.6 V |
+| stability | at least 45 deg | 55.5 deg | ss_bcs, -40 C, 3.0 V |
+| if_flatness | at most 0.2 dB | 0.263 dB, missed | ff_wcs, 125 C, 3.6 V (also 0.223 dB at 3.0 V and 0.207 dB at ss_bcs, -40 C, 3.0 V) |
+| if_gain | -0.3 to 0.3 dB | -0.021 dB | ff_wcs, 125 C, 3.6 V |
+| if_input_cm | 1.9 to 2.45 V | 2.047 V | ss_bcs, 125 C, 3.0 V |
+| quad_trough | at least 20 uA | 0.14 uA | ff_wcs, -40 C, 3.6 V, missed at seven of the ten points |
+
+The IF amplifier's response rises by up to 0.26 dB from 1 to 100 MHz at these crossings: it peaks rather than
+droops. A sweep of its compensation capacitor XCC (about 0.49, 0.54, 0.73 and 0.86 pF against 0.6 pF, if_path bench
+only, in a scratch copy) moved the worst flatness to 0.46, 0.34, 1.02 and 1.88 dB, so no capacitor alone
+mends it. The miss stays listed in signoff/pending as crossing_if_flatness, and the sign-off corners meet the
+row (0.117 dB at worst).
