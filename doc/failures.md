@@ -131,6 +131,10 @@ Figures name the run that gave them; "sandbox" means a plain ngspice deck run ou
   is 0.11 dB at tt, 0.48 dB at slow_cold and 0.11 dB at fast_hot, with the second harmonic at -24, -17.5
   and -26 dB (sandbox, if_amp alone on ideal collector currents). The swing is now inside 1 dB compression,
   but not linear at slow_cold.
+- **if_flatness missed at three crossings after the level rework and the longer IF amplifier.** `make
+  crossings` read 0.263 dB at ff_wcs, 125 C, 3.6 V, 0.223 dB at 3.0 V and 0.207 dB at ss_bcs, -40 C, 3.0 V,
+  against 0.2 dB, with the response peaking at 100 MHz. Moving XCC either way made it worse (0.34 dB at best).
+  Not mended; listed as crossing_if_flatness.
 
 ## Benches
 
@@ -219,7 +223,3 @@ Figures name the run that gave them; "sandbox" means a plain ngspice deck run ou
   "tt, sigma of 10 samples", which values.csv quotes because of its comma, and the script split each line on
   every comma. It now reads each line with tcllib's csv package, refuses a line with an open quote, and its
   tests hold a quoted field.
-- **if_flatness missed at three crossings after the level rework and the longer IF amplifier.** `make
-  crossings` read 0.263 dB at ff_wcs, 125 C, 3.6 V, 0.223 dB at 3.0 V and 0.207 dB at ss_bcs, -40 C, 3.0 V,
-  against 0.2 dB, with the response peaking at 100 MHz. Moving XCC either way made it worse (0.34 dB at best).
-  Not mended; listed as crossing_if_flatness.
