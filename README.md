@@ -54,6 +54,11 @@ the other blocks are not drawn. The same S11 on the extracted core is -14.8 dB a
 worst. The core is 187.7 x 93.2 um (17,529 um2, reported only). doc/layout.md has the floorplan, the
 matching and the extracted capacitance against the estimates it replaced.
 
+The same run catches both planted circuit faults (tests/faults). A start-up pull-up whose gate is tied the
+wrong way fails the startup row, and the bias's injection mirror drawn as ten units instead of one starves
+the quad at large signal, so the fitted model's P1dB falls to -19.4 dBm at tt (-16.7 dBm at best) and fails
+the p1db row.
+
 The project adds its own rows in signoff/mixer.toml, judged in the same run:
 
 | row | limit | tt figure | status | netlist | bench and point |
