@@ -115,6 +115,19 @@ proc fit::port_resistance {pin source} {
     return [expr {50.0*$pin/($source - $pin)}]
 }
 
+# Paired inputs of a fit: equal counts, at least least of them, every value a positive number
+proc fit::require_pairs {who xname xs yname ys least} {
+    set count [llength $xs]
+    if {$count < $least || $count != [llength $ys]} {
+        error "$who: $count ${xname}s against [llength $ys] ${yname}s, at least $least needed"
+    }
+    foreach x $xs y $ys {
+        if {![string is double -strict $x] || ![string is double -strict $y] || $x <= 0 || $y <= 0} {
+            error "$who: $xname '$x' or $yname '$y' is not a positive number"
+        }
+    }
+}
+
 # SWITCHING
 # Fundamental of tanh(x cos theta), x for small x and 4/pi for large
 proc fit::tanh_fundamental {x} {
@@ -130,15 +143,7 @@ proc fit::tanh_fundamental {x} {
 # Fits amplitudes = scale F(drives/knee), F the tanh fundamental, by relative least squares;
 # returns {scale knee}, the knee being the quad's switching voltage.
 proc fit::fundamental_fit {drives amplitudes} {
-    set count [llength $drives]
-    if {$count < 2 || $count != [llength $amplitudes]} {
-        error "fundamental_fit: [llength $drives] drives against [llength $amplitudes] amplitudes"
-    }
-    foreach drive $drives amplitude $amplitudes {
-        if {![string is double -strict $drive] || ![string is double -strict $amplitude] || $drive <= 0 || $amplitude <= 0} {
-            error "fundamental_fit: drive '$drive' or amplitude '$amplitude' is not a positive number"
-        }
-    }
+    require_pairs fundamental_fit drive $drives amplitude $amplitudes 2
     if {[tcl::mathfunc::min {*}$drives] == [tcl::mathfunc::max {*}$drives]} {
         error "fundamental_fit: every drive is the same"
     }
@@ -221,15 +226,7 @@ proc fit::stage_fundamental {amplitude g1 c3 s sharpness} {
 # above -1/(12 A^2), A the largest amplitude, so that v + c3 v^3 rises to twice the fitted range and
 # the model's level sweep never runs over its fold.
 proc fit::transconductance_fit {amplitudes fundamentals} {
-    set count [llength $amplitudes]
-    if {$count < 5 || $count != [llength $fundamentals]} {
-        error "transconductance_fit: [llength $amplitudes] amplitudes against [llength $fundamentals] currents, at least 5 needed"
-    }
-    foreach amplitude $amplitudes current $fundamentals {
-        if {![string is double -strict $amplitude] || ![string is double -strict $current] || $amplitude <= 0 || $current <= 0} {
-            error "transconductance_fit: amplitude '$amplitude' or current '$current' is not a positive number"
-        }
-    }
+    require_pairs transconductance_fit amplitude $amplitudes current $fundamentals 5
     set largest [tcl::mathfunc::max {*}$amplitudes]
 
     # scaled unknowns: u = c3 A^2, w = s A, log of the sharpness
@@ -398,15 +395,7 @@ proc fit::limit_fit {drives swings gain} {
     if {![string is double -strict $gain] || $gain <= 0} {
         error "limit_fit: gain '$gain' is not a positive number"
     }
-    set count [llength $drives]
-    if {$count < 3 || $count != [llength $swings]} {
-        error "limit_fit: [llength $drives] drives against [llength $swings] swings, at least 3 needed"
-    }
-    foreach drive $drives swing $swings {
-        if {![string is double -strict $drive] || ![string is double -strict $swing] || $drive <= 0 || $swing <= 0} {
-            error "limit_fit: drive '$drive' or swing '$swing' is not a positive number"
-        }
-    }
+    require_pairs limit_fit drive $drives swing $swings 3
     set largest [expr {$gain*[tcl::mathfunc::max {*}$drives]}]
 
     # scaled unknowns: limit over the largest linear swing, log of the sharpness
