@@ -1,5 +1,7 @@
 #!/usr/bin/env tclsh
 
+source [file join [file dirname [info script]] netlist.tcl]
+
 namespace eval contributors {
     # Devices summed against the total: a sum further off than this means a vector was lost
     variable tolerance 0.01
@@ -162,6 +164,31 @@ proc contributors::average {states} {
     return $mean
 }
 
+# NAMES BY NETS
+# Extraction renumbers devices and splits them into parallel parts, so a device inside a cell is
+# named by its instance, model and nets, and parts on the same nets are summed. The deck's own
+# elements keep their names.
+proc contributors::by_nets {psd cells} {
+    set named [dict create]
+    set labels [dict create]
+    dict for {device power} $psd {
+        if {[string first . $device] < 0} {
+            set key $device
+            set label $device
+        } else {
+            lassign [netlist::resolve $cells $device] instance model nets
+            set key [list $instance $model [lsort $nets]]
+            set label "$instance $model [join $nets]"
+        }
+        if {![dict exists $labels $key]} {
+            dict set labels $key $label
+        }
+        set label [dict get $labels $key]
+        dict set named $label [expr {[dict exists $named $label] ? [dict get $named $label] + $power : $power}]
+    }
+    return $named
+}
+
 # RANKING
 # The largest first, as {device nV/rtHz}. lsort is stable, so equal densities stay in name order.
 proc contributors::largest {psd count} {
@@ -173,19 +200,26 @@ proc contributors::largest {psd count} {
 }
 
 # BENCH
-# Run by the noise bench after ngspice, in the project's root, with the run folder in SIGNOFF_DIR.
+# Run by the noise bench after ngspice, in the project's root, with the run folder in SIGNOFF_DIR and
+# the simulated cells in SIGNOFF_NETLIST. The run folder holds the one deck that ngspice ran.
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {![info exists env(SIGNOFF_DIR)]} {
-        puts stderr "error: SIGNOFF_DIR is not set"
-        exit 1
-    }
     set failed [catch {
+        foreach name {SIGNOFF_DIR SIGNOFF_NETLIST} {
+            if {![info exists env($name)]} {
+                error "$name is not set"
+            }
+        }
         set states {}
         foreach state {a b} {
             set path [file join $env(SIGNOFF_DIR) noise_state_$state.raw]
             lappend states [contributors::device_psd [contributors::read_raw $path]]
         }
-        set top [contributors::largest [contributors::average $states] 5]
+        set decks [glob -nocomplain -directory $env(SIGNOFF_DIR) *.sp]
+        if {[llength $decks] != 1} {
+            error "[llength $decks] decks in $env(SIGNOFF_DIR), one expected"
+        }
+        set cells [netlist::instances [list {*}$decks $env(SIGNOFF_NETLIST)]]
+        set top [contributors::largest [contributors::by_nets [contributors::average $states] $cells] 5]
     } message]
     if {$failed} {
         puts stderr "error: $message"

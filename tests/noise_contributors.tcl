@@ -35,6 +35,44 @@ test "noise contributors: ranking does not depend on order" {
     }
 }
 
+test "noise contributors: devices are named by nets, parts summed" {
+    set cells [netlist::instances [list [case noise_deck.sp] [case noise_cells.spice]]]
+    set psd [dict create xamp.xm1 4e-18 xamp.xm1b 5e-18 xamp.xr1 1e-18 xcore.xq7 4e-18 rload 2e-18]
+    set top [contributors::largest [contributors::by_nets $psd $cells] 4]
+    set expected {{{xamp sg13_hv_nmos out in vss vss} 3.0} {{xcore npn13g2 c b vss vss} 2.0}
+        {rload 1.4142135623730951} {{xamp rppd in out vss} 1.0}}
+    foreach pair $top want $expected {
+        expect {[lindex $pair 0] eq [lindex $want 0] && abs([lindex $pair 1] - [lindex $want 1]) < 1e-6} "got: $top"
+    }
+}
+
+test "noise contributors: a device missing from the netlist fails" {
+    set cells [netlist::instances [list [case noise_deck.sp] [case noise_cells.spice]]]
+    set refused [catch {contributors::by_nets [dict create xamp.xm9 1e-18] $cells} message]
+    expect {$refused} "passed"
+    expect {[string match "*no instance xm9 in amp*" $message]} "wrong error: $message"
+}
+
+test "netlist reader joins continuations and refuses a broken card" {
+    set cells [netlist::instances [list [case noise_cells.spice]]]
+    expect {[dict get $cells amp xm1] eq {{out in vss vss} sg13_hv_nmos}} "got: [dict get $cells amp]"
+    set folder [file join $root build tests netlist]
+    file delete -force $folder
+    file mkdir $folder
+    foreach {name text} {
+        no_ends ".subckt amp a b\nxr1 a b rppd w=1u\n"
+        no_nets ".subckt amp a b\nxr1 w=1u\n.ends\n"
+        stray_ends ".ends amp\n"
+    } {
+        set path [file join $folder $name.spice]
+        set handle [open $path w]
+        puts -nonewline $handle [subst -nocommands -novariables $text]
+        close $handle
+        expect {[catch {netlist::instances [list $path]}]} "$name passed"
+    }
+    file delete -force $folder
+}
+
 test "noise contributors: bench entry prints the ranked devices" {
     set folder [file join $root build tests noise_contributors]
     file delete -force $folder
@@ -42,10 +80,12 @@ test "noise contributors: bench entry prints the ranked devices" {
     foreach state {a b} {
         file copy [case noise_state_$state.txt] [file join $folder noise_state_$state.raw]
     }
-    set output [exec env SIGNOFF_DIR=$folder tclsh [file join $root benches noise_contributors.tcl]]
+    file copy [case noise_deck.sp] [file join $folder run.sp]
+    set output [exec env SIGNOFF_DIR=$folder SIGNOFF_NETLIST=[case noise_cells.spice] \
+        tclsh [file join $root benches noise_contributors.tcl]]
     file delete -force $folder
     set first [lindex [split $output \n] 0]
-    expect {$first eq "contributor_1_nv = 5 (xamp.xm1)"} "got: $output"
+    expect {$first eq "contributor_1_nv = 5 (xamp sg13_hv_nmos out in vss vss)"} "got: $output"
     expect {[llength [split $output \n]] == 4} "got: $output"
 }
 
@@ -69,7 +109,21 @@ test "noise contributors: states with different devices fail" {
 
 test "noise contributors: the bench entry fails without its files" {
     set refused [catch {exec env SIGNOFF_DIR=[file join $root build no_such_folder] \
-        tclsh [file join $root benches noise_contributors.tcl]} message]
+        SIGNOFF_NETLIST=[case noise_cells.spice] tclsh [file join $root benches noise_contributors.tcl]} message]
     expect {$refused} "exited 0"
     expect {[string match "*error: cannot read*" $message]} "got: $message"
+}
+
+test "noise contributors: the bench entry fails without the run's deck" {
+    set folder [file join $root build tests noise_no_deck]
+    file delete -force $folder
+    file mkdir $folder
+    foreach state {a b} {
+        file copy [case noise_state_$state.txt] [file join $folder noise_state_$state.raw]
+    }
+    set refused [catch {exec env SIGNOFF_DIR=$folder SIGNOFF_NETLIST=[case noise_cells.spice] \
+        tclsh [file join $root benches noise_contributors.tcl]} message]
+    file delete -force $folder
+    expect {$refused} "exited 0"
+    expect {[string match "*0 decks*" $message]} "got: $message"
 }

@@ -1,0 +1,101 @@
+namespace eval netlist {}
+
+# CARDS
+# One card a line, continuations joined, comments dropped, lower case as ngspice reads names
+proc netlist::cards {path} {
+    if {![file readable $path]} {
+        error "cannot read $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set cards {}
+    foreach line [split $text \n] {
+        regsub {\s+\$.*$} $line {} line
+        regsub {\s*;.*$} $line {} line
+        set line [string tolower [string trim $line]]
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        if {[string index $line 0] eq "+"} {
+            if {[llength $cards] == 0} {
+                error "$path: a continuation with no card before it"
+            }
+            lset cards end "[lindex $cards end] [string trim [string range $line 1 end]]"
+            continue
+        }
+        lappend cards $line
+    }
+    return $cards
+}
+
+# INSTANCES
+# dict cell -> dict instance -> {nets model}, with the deck's own level under the empty name. Only
+# subcircuit calls are kept, since every kit device of the IP is one.
+proc netlist::instances {paths} {
+    set cells [dict create {} [dict create]]
+    foreach path $paths {
+        set cell {}
+        foreach card [cards $path] {
+            set words [regexp -all -inline {\S+} $card]
+            switch -glob -- [lindex $words 0] {
+                .subckt {
+                    if {$cell ne ""} {
+                        error "$path: .subckt [lindex $words 1] inside $cell"
+                    }
+                    set cell [lindex $words 1]
+                    if {$cell eq ""} {
+                        error "$path: a .subckt with no name"
+                    }
+                    dict set cells $cell [dict create]
+                }
+                .ends {
+                    if {$cell eq ""} {
+                        error "$path: .ends outside a subcircuit"
+                    }
+                    set cell {}
+                }
+                x* {
+                    set nodes {}
+                    foreach word [lrange $words 1 end] {
+                        if {[string first = $word] >= 0} {
+                            break
+                        }
+                        lappend nodes $word
+                    }
+                    if {[llength $nodes] < 2} {
+                        error "$path: '$card' names no nets and model"
+                    }
+                    dict set cells $cell [lindex $words 0] [list [lrange $nodes 0 end-1] [lindex $nodes end]]
+                }
+            }
+        }
+        if {$cell ne ""} {
+            error "$path: subcircuit $cell has no .ends"
+        }
+    }
+    return $cells
+}
+
+# The device at a dotted instance path from the deck's level: {cell-path model nets}
+proc netlist::resolve {cells path} {
+    set parts [split [string tolower $path] .]
+    set cell {}
+    set walked {}
+    foreach part [lrange $parts 0 end-1] {
+        if {![dict exists $cells $cell $part]} {
+            error "no instance $part in [expr {$cell eq "" ? "the deck" : $cell}] on the way to $path"
+        }
+        set cell [lindex [dict get $cells $cell $part] 1]
+        if {![dict exists $cells $cell]} {
+            error "$path: subcircuit $cell is not defined"
+        }
+        lappend walked $part
+    }
+    set device [lindex $parts end]
+    if {![dict exists $cells $cell $device]} {
+        error "no instance $device in [expr {$cell eq "" ? "the deck" : $cell}]"
+    }
+    lassign [dict get $cells $cell $device] nets model
+    return [list [join $walked .] $model $nets]
+}
