@@ -1,24 +1,17 @@
-IF path of if_amp, differential quad current to if_out
+* IF path of the whole chain, differential current at the quad collectors to if_out
+.include chain.inc
 .param vdd=3.3
 
-.include ../cells/if_amp.spice
+vdd vdd 0 {vdd}
+xdut vdd 0 rf lop lon if_out comet_mixer
 
-* SUPPLIES
-Vdd vdd 0 {vdd}
-Vcc vcc 0 {2.6 + 0}
-Vref vref 0 {1.3 + 0}
-Iif vdd iif 20u
+.include ports.inc
+.param rf_on=0 lo_on=0
 
-* QUAD COLLECTORS
-XRLP vcc ifp 0 rppd w=1u l=3.7u
-XRLN vcc ifn 0 rppd w=1u l=3.7u
-Iqp ifp 0 dc 0.33m ac 0.5m
-Iqn ifn 0 dc 0.33m ac 0.5m 180
-
-* AMPLIFIER AND LOAD
-Xamp vdd 0 ifp ifn if_out iif vref if_amp
-Rload if_out 0 1k
-Cload if_out 0 2p
+* QUAD CURRENT
+* The AC current enters at the collectors, so the quad, the loads and the rail stay in the path.
+iqp xdut.ifp 0 dc 0 ac 0.5m
+iqn xdut.ifn 0 dc 0 ac 0.5m 180
 
 .control
 set num_threads=1
@@ -27,22 +20,29 @@ op
 let if_dc_v = v(if_out)
 print if_dc_v
 
-ac dec 50 100k 1g
-let gain_diff = db(v(if_out)/(v(ifp) - v(ifn)))
+ac dec 50 1 100meg
+let path_db = db(v(if_out))
+let gain_diff = db(v(if_out)/(v(xdut.ifp) - v(xdut.ifn)))
 
 * A failed meas keeps the sentinel, and the deck then exits with an error.
-let h1 = -1
-let h100 = -1
+let path_max_db = -1e30
+let path_min_db = 1e30
+let path_peak_hz = -1
 let if_gain_db = -1e30
-meas ac h1 find vm(if_out) at=1meg
-meas ac h100 find vm(if_out) at=100meg
+meas ac path_max_db max path_db from=1 to=100meg
+meas ac path_min_db min path_db from=1 to=100meg
+meas ac path_peak_hz max_at path_db from=1 to=100meg
 meas ac if_gain_db find gain_diff at=1meg
-if h1 le 0
-  echo "error: no 1 MHz point"
+if path_max_db lt -1e29
+  echo "error: no highest IF gain"
   quit 1
 end
-if h100 le 0
-  echo "error: no 100 MHz point"
+if path_min_db gt 1e29
+  echo "error: no lowest IF gain"
+  quit 1
+end
+if path_peak_hz lt 0
+  echo "error: no frequency of the highest IF gain"
   quit 1
 end
 if if_gain_db lt -1e29
@@ -50,9 +50,10 @@ if if_gain_db lt -1e29
   quit 1
 end
 
-let flatness_db = abs(20*log10(h1/h100))
-print flatness_db
-print if_gain_db
+let flatness_db = path_max_db - path_min_db
+let flatness_peak_hz = path_peak_hz
+let path_1hz_db = path_db[0]
+print flatness_db flatness_peak_hz path_1hz_db if_gain_db
 .endc
 
 .end

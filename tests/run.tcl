@@ -258,6 +258,7 @@ foreach patch [glob -nocomplain [file join $root tests faults *.patch]] {
 
 source [file join $root tests plots.tcl]
 source [file join $root tests noise_contributors.tcl]
+source [file join $root tests loop_devices.tcl]
 
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
