@@ -13,6 +13,7 @@ proc netlist::cards {path} {
     foreach line [split $text \n] {
         regsub {\s+\$.*$} $line {} line
         regsub {\s*;.*$} $line {} line
+        regsub -all {\s*=\s*} $line {=} line
         set line [string tolower [string trim $line]]
         if {$line eq "" || [string index $line 0] eq "*"} {
             continue
@@ -56,12 +57,15 @@ proc netlist::instances {paths} {
                     set cell {}
                 }
                 x* {
-                    set nodes {}
-                    foreach word [lrange $words 1 end] {
-                        if {[string first = $word] >= 0} {
-                            break
+                    set first [lsearch -glob $words *=*]
+                    if {$first < 0} {
+                        set first [llength $words]
+                    }
+                    set nodes [lrange $words 1 [expr {$first - 1}]]
+                    foreach parameter [lrange $words $first end] {
+                        if {![regexp {^[a-z_][a-z0-9_]*=[^=]+$} $parameter]} {
+                            error "$path: garbled parameter '$parameter' in '$card'"
                         }
-                        lappend nodes $word
                     }
                     if {[llength $nodes] < 2} {
                         error "$path: '$card' names no nets and model"
@@ -98,4 +102,68 @@ proc netlist::resolve {cells path} {
     }
     lassign [dict get $cells $cell $device] nets model
     return [list [join $walked .] $model $nets]
+}
+
+# MOS BY NETS
+# Names of the MOS of one type inside subckt with the given gate, drain and source nets in either
+# order. Parallel pieces all match; fewer than least or more than most is an error.
+proc netlist::find_mos {path subckt type gate channel least most} {
+    set subckt [string tolower $subckt]
+    set type [string tolower $type]
+    set gate [string tolower $gate]
+    set channel [lsort [string tolower $channel]]
+    if {[llength $channel] != 2} {
+        error "channel must name two nets, not '$channel'"
+    }
+    set cells [instances [list $path]]
+    if {$subckt eq "" || ![dict exists $cells $subckt]} {
+        error "$path: no subcircuit $subckt"
+    }
+    set found {}
+    dict for {instance device} [dict get $cells $subckt] {
+        lassign $device nets model
+        if {$model ne $type} {
+            continue
+        }
+        if {[llength $nets] != 4} {
+            error "$path: $type $instance with [llength $nets] nodes"
+        }
+        lassign $nets drain gateNet source
+        if {$gateNet eq $gate && [lsort [list $drain $source]] eq $channel} {
+            lappend found $instance
+        }
+    }
+    set count [llength $found]
+    if {$count < $least || $count > $most} {
+        error "$path: $count $type in $subckt with gate $gate and channel [join $channel /], $least to $most expected"
+    }
+    return $found
+}
+
+# SIMULATOR OUTPUT
+# Every 'name = number' line of an ngspice log, as a dict; a name in wanted that is missing fails.
+proc netlist::log_figures {path wanted} {
+    if {![file readable $path]} {
+        error "cannot read $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+
+    set figures [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            if {![string is double -strict $value] || [string match -nocase *nan* $value]
+                    || [string match -nocase *inf* $value]} {
+                error "$path: garbled figure '$line'"
+            }
+            dict set figures $name $value
+        }
+    }
+    foreach name $wanted {
+        if {![dict exists $figures $name]} {
+            error "$path: no figure $name"
+        }
+    }
+    return $figures
 }
