@@ -4,7 +4,7 @@ TYPICAL := --corner tt --at temp=27
 export PDK_ROOT ?= /opt/pdk
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: tt test signoff pending lock layout png crossings isolation-floor plots model
+.PHONY: tt test signoff pending lock layout png crossings isolation-floor iip2 p1db-sweep plots model
 
 # The chain at the typical corner, every bench, figures printed
 tt: layout
@@ -59,6 +59,17 @@ crossings: layout
 # Outside the sign-off: the nominal chain at tight tolerances
 isolation-floor: layout
 	$(SIGNOFF) sim $(CONFIG) isolation_floor $(TYPICAL) --at vdd=3.3 --out build/isolation-floor -j 2
+
+# LINEARITY
+# Outside the sign-off: the IIP2 of two -20 dBm tones over mismatch, and the transistor P1dB at
+# each corner's own supply and temperature
+iip2: layout
+	$(SIGNOFF) sim $(CONFIG) two_tone --corner tt --samples 10 --out build/iip2 -j 2
+	tclsh benches/iip2_spread.tcl build/iip2
+
+p1db-sweep: layout
+	$(SIGNOFF) sim $(CONFIG) level_sweep --corner tt,slow_cold,fast_hot --out build/p1db-sweep -j 2
+	@grep -H p1db_transistor_dbm build/p1db-sweep/spec/level_sweep/*/post.log
 
 # PLOTS
 # The datasheet's PNGs from one finished sign-off run; PLOTS picks some of them.

@@ -1,19 +1,24 @@
 set root [pwd]
 source [file join $root model fit.tcl]
 
-set rfLevels {-40 -24 -20 -16 -12}
-set loLevels {-30 -24 -18}
+set rfLevels {-30 -20 -16 -12}
+set loLevels {-24}
 set loNominal -12
-set rfSmall -40
+set rfSmall -30
 set sweepLevels {}
 for {set level -40} {$level <= -2} {incr level} {
     lappend sweepLevels $level
 }
-set toneLevel -25
+set fitTone -30
+set compareTone -20
+set toneSpacing 20e6
+set envelopeCorner 1e8
 set ifFrequency 1e8
 set rfFrequency 5.8e9
 set loFrequency 5.7e9
 set collectorCurrent {@q.xdut.xcore.xq1.qnpn13g2[ic] + @q.xdut.xcore.xq4.qnpn13g2[ic] - @q.xdut.xcore.xq2.qnpn13g2[ic] - @q.xdut.xcore.xq3.qnpn13g2[ic]}
+set collectorSaves {.save @q.xdut.xcore.xq1.qnpn13g2[ic] @q.xdut.xcore.xq2.qnpn13g2[ic]
+.save @q.xdut.xcore.xq3.qnpn13g2[ic] @q.xdut.xcore.xq4.qnpn13g2[ic]}
 
 # DECKS
 proc write_text {path text} {
@@ -107,8 +112,8 @@ proc say {name value} {
 }
 
 proc run_bench {} {
-    global env root dir osdi rfLevels loLevels loNominal rfSmall sweepLevels toneLevel
-    global ifFrequency rfFrequency loFrequency collectorCurrent
+    global env root dir osdi rfLevels loLevels loNominal rfSmall sweepLevels fitTone compareTone
+    global toneSpacing envelopeCorner ifFrequency rfFrequency loFrequency collectorCurrent collectorSaves
 
     # RF PORT
     simulate rf_port [chain_deck "rf port at 5.8 GHz, LO ports terminated" {.param rf_on=0 lo_on=0 rf_ac=1
@@ -166,29 +171,27 @@ $control.endc"]
     expect_steps "the IF drive" {0 6.0206} [lrange $swings 0 1]
     lassign [fit::limit_fit $drives $swings $ifGain] vsat nout
 
-    # RF AND LO LEVELS
-    # 15 ns of settling hold the IF current within 0.1% of its value after 30 ns.
+    # ONE TONE
+    # The -30 dBm run is the conversion bench's, one IF period after 30 ns of settling, and serves
+    # both the comparison and the fit. The other levels settle for 15 ns, which holds the IF current
+    # within 0.1% of its value after 30 ns.
     set control ""
-    set runs {}
-    foreach level $rfLevels {
-        lappend runs [list rf $level $loNominal]
+    set runs [list [list rf $rfSmall $loNominal 30n 40n]]
+    foreach level [lrange $rfLevels 1 end] {
+        lappend runs [list rf $level $loNominal 15n 25n]
     }
     foreach level $loLevels {
-        lappend runs [list lo $rfSmall $level]
+        lappend runs [list lo $rfSmall $level 15n 25n]
     }
     foreach run $runs {
-        lassign $run kind rfLevel loLevel
-        append control "alterparam prf=$rfLevel\nalterparam plo=$loLevel\nreset\nrun\n"
+        lassign $run kind rfLevel loLevel settling stop
+        append control "alterparam prf=$rfLevel\nalterparam plo=$loLevel\nreset\ntran 1p $stop $settling 2p\n"
         append control "let idiff = $collectorCurrent\n"
         append control "wrdata ${kind}_[expr {abs($kind eq "rf" ? $rfLevel : $loLevel)}].txt v(rf) v(lop) v(lon) v(if_out) idiff\n"
     }
-    simulate levels [chain_deck "quad IF current at RF and LO levels" ".param prf=-40 plo=-12
-
-* One IF period after 15 ns of settling
-.tran 1p 25n 15n 2p
+    simulate levels [chain_deck "quad IF current at RF and LO levels" ".param prf=$rfSmall plo=$loNominal
 .save v(rf) v(lop) v(lon) v(if_out)
-.save @q.xdut.xcore.xq1.qnpn13g2\[ic\] @q.xdut.xcore.xq2.qnpn13g2\[ic\]
-.save @q.xdut.xcore.xq3.qnpn13g2\[ic\] @q.xdut.xcore.xq4.qnpn13g2\[ic\]
+$collectorSaves
 
 .control
 CONTROL_SETUP
@@ -217,17 +220,53 @@ $control.endc"]
     }
     expect_steps "the LO pins" [list {*}$loLevels $loNominal] $loPin
 
+    # TWO TONES
+    # The fit's run reads the collectors, whose current has settled within 0.1% after 15 ns. The
+    # comparison's run reads if_out, whose level still drifts by about 2 mV in 50 ns at -20 dBm, so
+    # it settles for 25 ns and runs 1 ns past the window for the drift to be taken out. Steps of
+    # 4 ps move the intercepts by 0.02 dB against 2 ps.
+    simulate two_tone [chain_deck "transistor chain, two tones at 5.80 and 5.82 GHz" ".include [file join $root benches two_tone.inc]
+.param ptone=$fitTone
+.save v(rf) v(if_out)
+$collectorSaves
+
+.control
+CONTROL_SETUP
+tran 1p 66n 15n 4p
+let idiff = $collectorCurrent
+wrdata tones_[expr {abs($fitTone)}].txt v(rf) idiff
+alterparam ptone=$compareTone
+reset
+tran 1p 76n 25n 4p
+let idiff = $collectorCurrent
+wrdata tones_[expr {abs($compareTone)}].txt v(rf) v(if_out) idiff
+.endc"]
+
+    set columns [fit::read_columns [file join $dir tones_[expr {abs($fitTone)}].txt] {time v(rf) idiff} 1000]
+    lassign [fit::periodic_window [dict get $columns time] [dict get $columns v(rf)] 50e-9] times values
+    set toneAmplitude [expr {([fit::amplitude $times $values 5.80e9] + [fit::amplitude $times $values 5.82e9])/2}]
+    lassign [fit::periodic_window [dict get $columns time] [dict get $columns idiff] 50e-9] times values
+    lassign [fit::fourier $times $values 100e6] lower lowerPhase
+    lassign [fit::fourier $times $values 120e6] upper upperPhase
+    lassign [fit::fourier $times $values 80e6] product productPhase
+    set toneRatio [expr {$product/$lower}]
+    set tonePhase [fit::product_phase $lowerPhase $upperPhase $productPhase]
+
+    set columns [fit::read_columns [file join $dir tones_[expr {abs($compareTone)}].txt] {time v(rf) v(if_out) idiff} 1000]
+    set transistor [fit::two_tone_intercepts [dict get $columns time] [dict get $columns v(if_out)] $compareTone]
+    set collectors [fit::two_tone_intercepts [dict get $columns time] [dict get $columns idiff] $compareTone]
+
     # FIT
     set rlo [fit::port_resistance [expr {[lindex $loPin end]/2}] [fit::source_amplitude $loNominal]]
     lassign [fit::fundamental_fit $loPin $loCurrent] scale vsw
     set switching [fit::tanh_fundamental [expr {[lindex $loPin end]/$vsw}]]
     set rfFundamental [lmap current $rfCurrent {expr {2*$current/$switching}}]
-    lassign [fit::transconductance_fit $rfPin $rfFundamental] gm c3 s nin
-    set g3 [expr {$gm*$c3}]
-    set isat [expr {$gm/$s}]
+    set stage [fit::stage_fit $rfPin $rfFundamental $toneAmplitude $toneRatio $tonePhase $toneSpacing $envelopeCorner]
+    dict with stage {}
     set vout [fit::mean [dict get $nominal time] [dict get $nominal v(if_out)]]
 
-    set parameters [list rin $rin rlo $rlo gm $gm g3 $g3 isat $isat nin $nin vsw $vsw zt $zt fp $fp vsat $vsat nout $nout vout $vout]
+    set parameters [list rin $rin rlo $rlo gm $g1 g3 $g3 g5 $g5 ge $ge fenv $envelopeCorner isat $isat nin $nin \
+        vsw $vsw zt $zt fp $fp vsat $vsat nout $nout vout $vout]
     set text ""
     foreach {name value} $parameters {
         append text [format "%s %.6g\n" $name $value]
@@ -237,19 +276,6 @@ $control.endc"]
     foreach {name value} $parameters {
         append card [format " %s=%.6g" $name $value]
     }
-
-    # TRANSISTOR CHAIN AT -30 DBM
-    # The conversion bench's run: one IF period after 30 ns of settling. The -16 dBm point for the
-    # compression check comes from the fit's own -16 dBm run above.
-    simulate chain [chain_deck "transistor chain at -30 dBm" {.param prf=-30
-.tran 1p 40n 30n 2p
-.save v(rf) v(if_out)
-
-.control
-CONTROL_SETUP
-run
-wrdata chain_30.txt v(rf) v(if_out)
-.endc}]
 
     # MODEL LEVEL SWEEP
     set control ""
@@ -270,32 +296,26 @@ $control.endc"]
         lappend gains [expr {20*log10([fourier_of $columns v(if_out) $ifFrequency]/[fourier_of $columns v(rf) $rfFrequency])}]
     }
     set chainGains {}
-    foreach {run saved} [list chain_30 {v(rf) v(if_out)} rf_16 $vectors] {
+    foreach {run saved} [list rf_30 $vectors rf_16 $vectors] {
         set columns [window $run $saved]
         lappend chainGains [expr {20*log10([fourier_of $columns v(if_out) $ifFrequency]/[fourier_of $columns v(rf) $rfFrequency])}]
     }
     set p1db [fit::p1db $sweepLevels $gains]
 
     # MODEL TWO TONES
-    # Two tones as Norton sources across the 50 ohm source resistor, each of available power
-    # toneLevel; a 1 us window holds whole periods of every tone and product.
-    set current [expr {[fit::source_amplitude $toneLevel]/50}]
-    simulate two_tone [model_deck "model chain, two tones at 5.800 and 5.801 GHz" $card ".param rf_on=0
-itone1 rfs rf dc 0 sin(0 $current 5.800g)
-itone2 rfs rf dc 0 sin(0 $current 5.801g)
-.tran 5p 1010n 10n 5p
-.save v(if_out)
+    # The comparison's tones, window and guard, on the model
+    simulate model_tones [model_deck "model chain, two tones at 5.80 and 5.82 GHz" $card ".include [file join $root benches two_tone.inc]
+.param ptone=$compareTone
+.tran 1p 76n 25n 4p
 
 .control
 PRE_OSDI
 CONTROL_SETUP
 run
-wrdata two_tone.txt v(if_out)
+wrdata model_tones.txt v(if_out)
 .endc"]
-    set columns [window two_tone {v(if_out)}]
-    set tones [lmap frequency {100e6 101e6} {fourier_of $columns v(if_out) $frequency}]
-    set products [lmap frequency {99e6 102e6} {fourier_of $columns v(if_out) $frequency}]
-    set iip3 [fit::iip3 $toneLevel $tones $products]
+    set columns [fit::read_columns [file join $dir model_tones.txt] {time v(if_out)} 1000]
+    set model [fit::two_tone_intercepts [dict get $columns time] [dict get $columns v(if_out)] $compareTone]
 
     # OUTPUT
     set text "# pin_dbm gain_db\n"
@@ -313,6 +333,11 @@ wrdata two_tone.txt v(if_out)
     foreach {name value} $parameters {
         say $name $value
     }
+    foreach term $unfixed {
+        puts "$term: not fixed by the runs, left at its neutral value"
+    }
+    puts [format "Two tones of %d dBm at the quad collectors: product %.4g of the tone, at %.1f deg" \
+        $fitTone $toneRatio [expr {$tonePhase*180/acos(-1)}]]
     set modelSmall [lindex $gains [lsearch -exact $sweepLevels -30]]
     set modelLarge [lindex $gains [lsearch -exact $sweepLevels -16]]
     say gain_transistor_db [lindex $chainGains 0]
@@ -321,9 +346,16 @@ wrdata two_tone.txt v(if_out)
     puts "Gain at -16 dBm, a check of the compression the model predicts:"
     say gain_transistor_16_db [lindex $chainGains 1]
     say gain_model_16_db $modelLarge
+    puts "Transistor chain, two tones of $compareTone dBm each, at if_out (collectors' IIP3 beside it):"
+    say iip3_transistor_dbm [dict get $transistor iip3]
+    say iip3_upper_transistor_dbm [dict get $transistor iip3_upper]
+    say iip2_transistor_dbm [dict get $transistor iip2]
+    say iip3_collectors_dbm [dict get $collectors iip3]
     puts "From the Verilog-A model alone:"
     say p1db_dbm $p1db
-    say iip3_dbm $iip3
+    say iip3_dbm [dict get $model iip3]
+    say iip3_upper_model_dbm [dict get $model iip3_upper]
+    say iip3_error_db [expr {[dict get $model iip3] - [dict get $transistor iip3]}]
 }
 
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {

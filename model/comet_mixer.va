@@ -5,6 +5,7 @@ module comet_mixer(rf, lop, lon, if_out);
     inout rf, lop, lon, if_out;
     electrical rf, lop, lon, if_out;
     electrical collector;  // differential IF voltage ahead of the amplifier's limit, on a 1 ohm node
+    electrical power, envelope;  // RF power v^2 through two poles, V^2 on 1 ohm nodes
 
     // PORTS
     parameter real rin = 50 from (0:inf);       // RF input resistance, giving the pin the chain's share of the source at 5.8 GHz, ohm
@@ -14,7 +15,10 @@ module comet_mixer(rf, lop, lon, if_out);
     // INPUT STAGE
     parameter real gm = 0.02;                   // differential RF current over the rf pin voltage, A/V
     parameter real g3 = 0;                      // third-order term, A/V^3
-    parameter real isat = 1 from (0:inf);       // limit of the differential RF current, A
+    parameter real g5 = 0;                      // fifth-order term, A/V^5
+    parameter real ge = 0;                      // envelope term, per rate of change of the envelope, A s/V^3
+    parameter real fenv = 1e8 from (0:inf);     // corner of each envelope pole, Hz
+    parameter real isat = 0 from [0:inf);       // limit of the differential RF current, A; 0 leaves it unlimited
     parameter real nin = 2 from (0:inf);        // sharpness of that limit: 1 is soft, 10 nearly a clip
 
     // QUAD
@@ -27,7 +31,7 @@ module comet_mixer(rf, lop, lon, if_out);
     parameter real nout = 2 from (0:inf);       // sharpness of that limit
     parameter real vout = 1.3;                  // IF output level, V
 
-    real vrf, ilinear, irf, iif, vif;
+    real vrf, slope, ilinear, irf, iif, vif;
 
     analog begin
         // PORTS
@@ -36,9 +40,17 @@ module comet_mixer(rf, lop, lon, if_out);
         I(lon) <+ V(lon)/rlo;
 
         // INPUT STAGE
+        // The envelope term follows only a changing envelope, such as the beat of two tones, so it
+        // adds third-order products without compressing a single tone.
         vrf = V(rf);
-        ilinear = gm*vrf + g3*vrf*vrf*vrf;
-        irf = ilinear/pow(1 + pow(ilinear*ilinear/(isat*isat), nin), 0.5/nin);
+        I(power) <+ V(power) + ddt(V(power))/(`M_TWO_PI*fenv) - vrf*vrf;
+        I(envelope) <+ V(envelope) + ddt(V(envelope))/(`M_TWO_PI*fenv) - V(power);
+        slope = ddt(V(envelope));
+        ilinear = gm*vrf + g3*vrf*vrf*vrf + g5*vrf*vrf*vrf*vrf*vrf + ge*vrf*slope;
+        if (isat > 0)
+            irf = ilinear/pow(1 + pow(ilinear*ilinear/(isat*isat), nin), 0.5/nin);
+        else
+            irf = ilinear;
 
         // QUAD
         iif = irf*tanh(V(lop, lon)/vsw);

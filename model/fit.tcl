@@ -1,3 +1,6 @@
+package require math::optimize
+package require math::statistics
+
 namespace eval fit {}
 
 # RUN OUTPUT
@@ -101,6 +104,54 @@ proc fit::mean {times values} {
     return [expr {$sum/$span}]
 }
 
+# Value at time by straight-line interpolation between the samples around it
+proc fit::value_at {times values time} {
+    set k [lsearch -real -sorted -bisect $times $time]
+    if {$k < 0 || $k >= [llength $times] - 1} {
+        return [lindex $values [expr {max(0, min($k, [llength $times] - 1))}]]
+    }
+    set t0 [lindex $times $k]
+    set t1 [lindex $times $k+1]
+    set v0 [lindex $values $k]
+    return [expr {$v0 + ([lindex $values $k+1] - $v0)*($time - $t0)/($t1 - $t0)}]
+}
+
+# Samples from start to stop, both ends interpolated: {times values}
+proc fit::slice {times values start stop} {
+    set first [expr {[lsearch -real -sorted -bisect $times $start] + 1}]
+    set last [lsearch -real -sorted -bisect $times $stop]
+    set sliceTimes [list $start]
+    set sliceValues [list [value_at $times $values $start]]
+    foreach time [lrange $times $first $last] value [lrange $values $first $last] {
+        if {$time > $start && $time < $stop} {
+            lappend sliceTimes $time
+            lappend sliceValues $value
+        }
+    }
+    lappend sliceTimes $stop
+    lappend sliceValues [value_at $times $values $stop]
+    return [list $sliceTimes $sliceValues]
+}
+
+# One period of a run that repeats with period, from its first sample, with the drift of a level
+# that still settles taken out: {times values}. The run goes on for a short guard past the period,
+# and the drift is the change of the mean over the guard from the start to one period later.
+proc fit::periodic_window {times values period} {
+    if {[llength $times] < 3 || [llength $times] != [llength $values]} {
+        error "periodic_window: [llength $times] times against [llength $values] values"
+    }
+    set start [lindex $times 0]
+    set guard [expr {[lindex $times end] - $start - $period}]
+    if {$guard <= 0 || $guard > 0.1*$period} {
+        error "periodic_window: the run spans [format %.4g [expr {$period + $guard}]] s, not one period of $period s and a short guard"
+    }
+    set early [mean {*}[slice $times $values $start [expr {$start + $guard}]]]
+    set late [mean {*}[slice $times $values [expr {$start + $period}] [expr {$start + $period + $guard}]]]
+    set rate [expr {($late - $early)/$period}]
+    lassign [slice $times $values $start [expr {$start + $period}]] windowTimes windowValues
+    return [list $windowTimes [lmap time $windowTimes value $windowValues {expr {$value - $rate*($time - $start)}}]]
+}
+
 # PORTS
 # EMF amplitude of a 50 ohm source of available power dbm, as in the port block
 proc fit::source_amplitude {dbm} {
@@ -148,14 +199,14 @@ proc fit::fundamental_fit {drives amplitudes} {
         error "fundamental_fit: every drive is the same"
     }
 
-    # coarse grid on a log scale, then golden section around its best point
+    # coarse grid on a log scale, then tcllib's bounded minimiser around its best point
     set low [expr {log([tcl::mathfunc::min {*}$drives]/100.0)}]
     set high [expr {log([tcl::mathfunc::max {*}$drives]*100.0)}]
     set steps 200
     set best {}
     for {set k 0} {$k <= $steps} {incr k} {
         set logKnee [expr {$low + ($high - $low)*$k/$steps}]
-        set error [lindex [fundamental_residual $drives $amplitudes [expr {exp($logKnee)}]] 0]
+        set error [fundamental_error $drives $amplitudes $logKnee]
         if {$best eq "" || $error < [lindex $best 1]} {
             set best [list $k $error]
         }
@@ -164,22 +215,16 @@ proc fit::fundamental_fit {drives amplitudes} {
     if {$k == 0 || $k == $steps} {
         error "fundamental_fit: the knee lies outside the drives' range, so the data do not fix it"
     }
-    set a [expr {$low + ($high - $low)*($k - 1)/$steps}]
-    set b [expr {$low + ($high - $low)*($k + 1)/$steps}]
-    set ratio [expr {(sqrt(5) - 1)/2}]
-    for {set iteration 0} {$iteration < 80} {incr iteration} {
-        set c [expr {$b - $ratio*($b - $a)}]
-        set d [expr {$a + $ratio*($b - $a)}]
-        if {[lindex [fundamental_residual $drives $amplitudes [expr {exp($c)}]] 0] <
-            [lindex [fundamental_residual $drives $amplitudes [expr {exp($d)}]] 0]} {
-            set b $d
-        } else {
-            set a $c
-        }
-    }
-    set knee [expr {exp(($a + $b)/2)}]
+    lassign [math::optimize::min_bound_1d [list fit::fundamental_error $drives $amplitudes] \
+        [expr {$low + ($high - $low)*($k - 1)/$steps}] [expr {$low + ($high - $low)*($k + 1)/$steps}] \
+        -guess [expr {$low + ($high - $low)*$k/$steps}] -relerror 1e-9 -maxiter 200] logKnee
+    set knee [expr {exp($logKnee)}]
     set scale [lindex [fundamental_residual $drives $amplitudes $knee] 1]
     return [list $scale $knee]
+}
+
+proc fit::fundamental_error {drives amplitudes logKnee} {
+    return [lindex [fundamental_residual $drives $amplitudes [expr {exp($logKnee)}]] 0]
 }
 
 # Relative squared error and the best scale for one knee
@@ -203,15 +248,16 @@ proc fit::fundamental_residual {drives amplitudes knee} {
 }
 
 # INPUT STAGE
-# Fundamental amplitude of i(v) = g1 limit(v + c3 v^3, 1/s, sharpness) at v = amplitude cos(theta);
-# s = 0 is the stage without a current limit.
-proc fit::stage_fundamental {amplitude g1 c3 s sharpness} {
+# For one tone the stage current over g1 is limit(v + c3 v^3 + c5 v^5), and s = 0 leaves it without
+# a current limit. The envelope term ce v d(envelope)/dt, the envelope being v^2 through two poles
+# at fenv, acts only on an envelope that changes, such as the beat of two tones.
+proc fit::stage_fundamental {amplitude g1 c3 c5 s sharpness} {
     set count 64
     set sum 0.0
     for {set k 0} {$k < $count} {incr k} {
         set c [expr {cos(2*acos(-1)*($k + 0.5)/$count)}]
         set v [expr {$amplitude*$c}]
-        set x [expr {$v + $c3*$v*$v*$v}]
+        set x [expr {$v + $c3*$v**3 + $c5*$v**5}]
         if {$s > 0} {
             set x [limit $x [expr {1.0/$s}] $sharpness]
         }
@@ -220,116 +266,150 @@ proc fit::stage_fundamental {amplitude g1 c3 s sharpness} {
     return [expr {2*$g1*$sum/$count}]
 }
 
-# Fits fundamentals(amplitudes) with the stage above; returns {g1 c3 s sharpness}. g1 meets the
-# smallest amplitude exactly, and the shape takes relative least squares over the rest, so that a
-# stage that dips and recovers at large signal cannot pull the small-signal gain along. c3 is kept
-# above -1/(12 A^2), A the largest amplitude, so that v + c3 v^3 rises to twice the fitted range and
-# the model's level sweep never runs over its fold.
-proc fit::transconductance_fit {amplitudes fundamentals} {
-    require_pairs transconductance_fit amplitude $amplitudes current $fundamentals 5
-    set largest [tcl::mathfunc::max {*}$amplitudes]
-
-    # scaled unknowns: u = c3 A^2, w = s A, log of the sharpness
-    set floor [expr {-1.0/12}]
-    set best {}
-    for {set i 0} {$i <= 20} {incr i} {
-        set u [expr {$floor + (1.0 - $floor)*$i/20}]
-        for {set j 0} {$j <= 20} {incr j} {
-            set w [expr {$j == 0 ? 0.0 : 10**(-1 + 2.0*($j - 1)/19)}]
-            foreach sharpness {1 2 4 8 16} {
-                set error [lindex [stage_residual $amplitudes $fundamentals $largest $u $w [expr {log($sharpness)}]] 0]
-                if {$best eq "" || $error < [lindex $best 3]} {
-                    set best [list $u $w [expr {log($sharpness)}] $error]
-                }
-            }
-        }
-    }
-    lassign $best u w logSharpness
-    lassign [nelder_mead [list fit::stage_residual $amplitudes $fundamentals $largest] \
-        [list $u [expr {max($w, 0.01)}] $logSharpness] {0.05 0.1 0.3} 600] u w logSharpness
-    lassign [stage_residual $amplitudes $fundamentals $largest $u $w $logSharpness] error g1
-    return [list $g1 [expr {$u/($largest*$largest)}] [expr {$w/$largest}] [expr {exp($logSharpness)}]]
+# Two tones of amplitude each, spacing Hz apart, through the stage without its limit: complex
+# amplitudes {re im} over g1 of the lower tone, the upper tone and the lower third-order product
+proc fit::two_tone_stage {amplitude c3 c5 ce spacing fenv} {
+    set a2 [expr {$amplitude*$amplitude}]
+    lassign [envelope_share $amplitude $spacing $fenv] shareRe shareIm
+    set polynomial [expr {1 + 2.25*$c3*$a2 + 6.25*$c5*$a2*$a2}]
+    set product [expr {0.75*$c3*$a2 + 3.125*$c5*$a2*$a2}]
+    return [list \
+        [list [expr {$amplitude*($polynomial + $ce*$shareRe)}] [expr {$amplitude*$ce*$shareIm}]] \
+        [list [expr {$amplitude*($polynomial + $ce*$shareRe)}] [expr {-$amplitude*$ce*$shareIm}]] \
+        [list [expr {$amplitude*($product + $ce*$shareRe)}] [expr {$amplitude*$ce*$shareIm}]]]
 }
 
-# Relative squared error and g1 for the scaled unknowns; out of bounds costs more than any fit.
-proc fit::stage_residual {amplitudes fundamentals largest u w logSharpness} {
-    if {$u < -1.0/12 || $w < 0 || $logSharpness < 0 || $logSharpness > log(50.0)} {
-        return [list 1e30 0]
+# Share of a unit envelope term in the lower tone and the lower product, over the amplitude:
+# (A^2 omega/2)(-j) conj(H), with H = 1/(1 + j f/fenv)^2 at the beat; the upper side takes its conjugate.
+proc fit::envelope_share {amplitude spacing fenv} {
+    set x [expr {$spacing/$fenv}]
+    set denominator [expr {(1 + $x*$x)**2}]
+    set hRe [expr {(1 - $x*$x)/$denominator}]
+    set hIm [expr {-2*$x/$denominator}]
+    set k [expr {0.5*$amplitude*$amplitude*2*acos(-1)*$spacing}]
+    return [list [expr {-$k*$hIm}] [expr {-$k*$hRe}]]
+}
+
+# c3 and ce from two tones' lower third-order product, c5 held: ratio is its amplitude over the
+# lower tone's and phase its phase against 2 phase(lower tone) - phase(upper tone). The in-phase
+# part sets c3 and the quadrature part ce. Returns {c3 ce}.
+proc fit::third_order_fit {amplitude ratio phase c5 spacing fenv} {
+    foreach {name value} [list amplitude $amplitude ratio $ratio spacing $spacing fenv $fenv] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "third_order_fit: $name '$value' is not a positive number"
+        }
     }
-    set c3 [expr {$u/($largest*$largest)}]
+    if {![string is double -strict $phase] || $ratio >= 1} {
+        error "third_order_fit: a product of ratio $ratio and phase '$phase' is no third-order product"
+    }
+    set a2 [expr {$amplitude*$amplitude}]
+    lassign [envelope_share $amplitude $spacing $fenv] shareRe shareIm
+    set c3 0.0
+    set ce 0.0
+    # The tones' own phases move a little with c3 and ce, so the target is found again each pass.
+    for {set pass 0} {$pass < 20} {incr pass} {
+        lassign [two_tone_stage $amplitude $c3 $c5 $ce $spacing $fenv] lower upper
+        set lowerPhase [expr {atan2([lindex $lower 1], [lindex $lower 0])}]
+        set upperPhase [expr {atan2([lindex $upper 1], [lindex $upper 0])}]
+        set size [expr {$ratio*hypot([lindex $lower 0], [lindex $lower 1])/$amplitude}]
+        set angle [expr {$phase + 2*$lowerPhase - $upperPhase}]
+        set ce [expr {$size*sin($angle)/$shareIm}]
+        set c3 [expr {($size*cos($angle) - 3.125*$c5*$a2*$a2 - $ce*$shareRe)/(0.75*$a2)}]
+    }
+    return [list $c3 $ce]
+}
+
+# g1, c5 and the current limit from one tone at several amplitudes, c3 held. g1 meets the smallest
+# amplitude exactly, and the rest take relative least squares. Returns {g1 c5 s sharpness unfixed}:
+# a term that the runs do not fix stays neutral (c5 0, s 0) and is named in unfixed. c5 is not
+# fixed if it moves no fundamental by 0.1% or its fit runs to a bound, and the limit is not fixed if
+# it moves no fundamental by 0.1% or leaves more than half of the error that c5 alone leaves.
+proc fit::higher_order_fit {amplitudes fundamentals c3} {
+    require_pairs higher_order_fit amplitude $amplitudes current $fundamentals 3
+    if {![string is double -strict $c3]} {
+        error "higher_order_fit: c3 '$c3' is not a number"
+    }
+    set largest [tcl::mathfunc::max {*}$amplitudes]
+    set unfixed {}
+
+    # fifth order alone, scaled as u = c5 A^4
+    set bound 2.0
+    lassign [math::optimize::min_bound_1d [list fit::fifth_order_error $amplitudes $fundamentals $c3 $largest] \
+        -$bound $bound -relerror 1e-9 -abserror 1e-12 -maxiter 200] u plainError
+    set c5 [expr {$u/$largest**4}]
+    set moved [expr {abs([stage_fundamental $largest 1 $c3 $c5 0 1]/[stage_fundamental $largest 1 $c3 0 0 1] - 1)}]
+    if {abs($u) > 0.99*$bound || $moved < 1e-3} {
+        lappend unfixed g5
+        set u 0.0
+        set c5 0.0
+        set plainError [stage_error $amplitudes $fundamentals $c3 $largest $u 0 0]
+    }
+
+    # current limit with the fifth order, scaled as w = s A
+    set s 0.0
+    set sharpness 2.0
+    # from a few limits, since the limit and the fifth order can trade against each other
+    set result {}
+    foreach start {0.3 1.0 3.0} {
+        set trial [math::optimize::nelderMead [list fit::stage_error $amplitudes $fundamentals $c3 $largest] \
+            [list $u $start [expr {log(4.0)}]] -scale [list 0.05 [expr {$start/2}] 0.5] -ftol 1e-12 -maxiter 600]
+        if {$result eq "" || [dict get $trial y] < [dict get $result y]} {
+            set result $trial
+        }
+    }
+    lassign [dict get $result x] limitedU w logSharpness
+    set limitedC5 [expr {[lsearch $unfixed g5] >= 0 ? 0.0 : $limitedU/$largest**4}]
+    set limitedS [expr {$w/$largest}]
+    set moved [expr {abs([stage_fundamental $largest 1 $c3 $limitedC5 $limitedS [expr {exp($logSharpness)}]]/[stage_fundamental $largest 1 $c3 $limitedC5 0 1] - 1)}]
+    if {$w > 0 && $moved >= 1e-3 && [dict get $result y] < 0.5*$plainError} {
+        set c5 $limitedC5
+        set s $limitedS
+        set sharpness [expr {exp($logSharpness)}]
+    } else {
+        lappend unfixed isat
+    }
+
+    set smallest [lindex $amplitudes [lindex [lsort -real -indices $amplitudes] 0]]
+    set current [lindex $fundamentals [lindex [lsort -real -indices $amplitudes] 0]]
+    set g1 [expr {$current/[stage_fundamental $smallest 1 $c3 $c5 $s $sharpness]}]
+    return [list $g1 $c5 $s $sharpness $unfixed]
+}
+
+# Relative squared error of the stage for the scaled unknowns, g1 meeting the smallest amplitude;
+# out of bounds costs more than any fit.
+proc fit::stage_error {amplitudes fundamentals c3 largest u w logSharpness} {
+    if {$w < 0 || $logSharpness < 0 || $logSharpness > log(50.0)} {
+        return 1e30
+    }
+    set c5 [expr {$u/$largest**4}]
     set s [expr {$w/$largest}]
     set shape {}
     foreach amplitude $amplitudes current $fundamentals {
-        lappend shape [expr {[stage_fundamental $amplitude 1.0 $c3 $s [expr {exp($logSharpness)}]]/$current}]
+        lappend shape [expr {[stage_fundamental $amplitude 1.0 $c3 $c5 $s [expr {exp($logSharpness)}]]/$current}]
     }
-    set smallest [lindex [lsort -real -indices $amplitudes] 0]
-    set g1 [expr {1.0/[lindex $shape $smallest]}]
+    set g1 [expr {1.0/[lindex $shape [lindex [lsort -real -indices $amplitudes] 0]]}]
     set error 0.0
     foreach value $shape {
         set error [expr {$error + ($g1*$value - 1)**2}]
     }
-    return [list $error $g1]
+    return $error
 }
 
-# Minimum of the first value that command returns over its trailing arguments, from a start
-# point and step sizes, in a fixed count of iterations
-proc fit::nelder_mead {command start steps {iterations 400}} {
-    set dimension [llength $start]
-    set points [list $start]
-    for {set k 0} {$k < $dimension} {incr k} {
-        set point $start
-        lset point $k [expr {[lindex $start $k] + [lindex $steps $k]}]
-        lappend points $point
-    }
-    set values [lmap point $points {lindex [{*}$command {*}$point] 0}]
-    for {set iteration 0} {$iteration < $iterations} {incr iteration} {
-        set order [lsort -real -indices $values]
-        set points [lmap k $order {lindex $points $k}]
-        set values [lmap k $order {lindex $values $k}]
+proc fit::fifth_order_error {amplitudes fundamentals c3 largest u} {
+    return [stage_error $amplitudes $fundamentals $c3 $largest $u 0 0]
+}
 
-        # centroid of all but the worst
-        set centroid {}
-        for {set k 0} {$k < $dimension} {incr k} {
-            set sum 0.0
-            foreach point [lrange $points 0 end-1] {
-                set sum [expr {$sum + [lindex $point $k]}]
-            }
-            lappend centroid [expr {$sum/$dimension}]
-        }
-        set worst [lindex $points end]
-        set reflected [lmap c $centroid x $worst {expr {2*$c - $x}}]
-        set reflectedValue [lindex [{*}$command {*}$reflected] 0]
-        if {$reflectedValue < [lindex $values 0]} {
-            set expanded [lmap c $centroid x $worst {expr {3*$c - 2*$x}}]
-            set expandedValue [lindex [{*}$command {*}$expanded] 0]
-            if {$expandedValue < $reflectedValue} {
-                lset points end $expanded
-                lset values end $expandedValue
-            } else {
-                lset points end $reflected
-                lset values end $reflectedValue
-            }
-        } elseif {$reflectedValue < [lindex $values end-1]} {
-            lset points end $reflected
-            lset values end $reflectedValue
-        } else {
-            set contracted [lmap c $centroid x $worst {expr {0.5*($c + $x)}}]
-            set contractedValue [lindex [{*}$command {*}$contracted] 0]
-            if {$contractedValue < [lindex $values end]} {
-                lset points end $contracted
-                lset values end $contractedValue
-            } else {
-                set best [lindex $points 0]
-                for {set k 1} {$k <= $dimension} {incr k} {
-                    set point [lmap b $best x [lindex $points $k] {expr {0.5*($b + $x)}}]
-                    lset points $k $point
-                    lset values $k [lindex [{*}$command {*}$point] 0]
-                }
-            }
-        }
+# The stage from one tone at several amplitudes and two tones at one: g3 and the envelope term
+# from the two tones, g1, the fifth order and the limit from the one tone, in turn until they agree.
+# Returns a dict: g1 g3 g5 ge isat (0 for none) nin, and unfixed, the terms left neutral.
+proc fit::stage_fit {amplitudes fundamentals toneAmplitude ratio phase spacing fenv} {
+    set c5 0.0
+    for {set pass 0} {$pass < 8} {incr pass} {
+        lassign [third_order_fit $toneAmplitude $ratio $phase $c5 $spacing $fenv] c3 ce
+        lassign [higher_order_fit $amplitudes $fundamentals $c3] g1 c5 s sharpness unfixed
     }
-    set k [lindex [lsort -real -indices $values] 0]
-    return [lindex $points $k]
+    return [dict create g1 $g1 g3 [expr {$g1*$c3}] g5 [expr {$g1*$c5}] ge [expr {$g1*$ce}] \
+        isat [expr {$s > 0 ? $g1/$s : 0.0}] nin $sharpness unfixed $unfixed]
 }
 
 # IF PATH
@@ -414,8 +494,9 @@ proc fit::limit_fit {drives swings gain} {
     if {$ratio <= 0.1 || $ratio >= 10} {
         error "limit_fit: the limit lies outside the swings, so the data do not fix it"
     }
-    lassign [nelder_mead [list fit::limit_residual $drives $swings $gain $largest] \
-        [list $ratio $logSharpness] {0.05 0.2}] ratio logSharpness
+    set result [math::optimize::nelderMead [list fit::limit_residual $drives $swings $gain $largest] \
+        [list $ratio $logSharpness] -scale {0.05 0.2} -ftol 1e-12 -maxiter 400]
+    lassign [dict get $result x] ratio logSharpness
     return [list [expr {$ratio*$largest}] [expr {exp($logSharpness)}]]
 }
 
@@ -454,18 +535,69 @@ proc fit::p1db {powers gains} {
     error "p1db: the gain never falls 1 dB up to [lindex $powers end] dBm"
 }
 
-# Input intercept of two tones of power dbm each, from the fundamentals {low high} and the
-# third-order products {below above}; the worse side is returned.
-proc fit::iip3 {dbm fundamentals products} {
-    if {[llength $fundamentals] != 2 || [llength $products] != 2} {
-        error "iip3: two fundamentals and two products needed"
+# Input intercept of order (2 or 3) from two tones of power dbm each: a tone's amplitude and its product's
+proc fit::intercept {dbm tone product order} {
+    if {![string is double -strict $tone] || ![string is double -strict $product] || $tone <= 0 || $product <= 0} {
+        error "intercept: tone '$tone' or product '$product' is not a positive amplitude"
     }
-    set intercepts {}
-    foreach fundamental $fundamentals product $products {
-        if {![string is double -strict $fundamental] || ![string is double -strict $product] || $fundamental <= 0 || $product <= 0} {
-            error "iip3: tone '$fundamental' or product '$product' is not a positive amplitude"
+    if {$order ni {2 3}} {
+        error "intercept: order '$order' is not 2 or 3"
+    }
+    return [expr {$dbm + 20*log10($tone/$product)/($order - 1)}]
+}
+
+# Intercepts at the IF from the 50 ns window of a two-tone run and its 1 ns guard, tones of power
+# dbm each: dict with iip3 (80 MHz product against the 100 MHz tone), iip3_upper (140 against
+# 120 MHz) and iip2 (20 MHz beat against the 100 MHz tone)
+proc fit::two_tone_intercepts {times values dbm} {
+    lassign [periodic_window $times $values 50e-9] times values
+    foreach name {lower upper product upperProduct beat} frequency {100e6 120e6 80e6 140e6 20e6} {
+        set $name [amplitude $times $values $frequency]
+    }
+    return [dict create iip3 [intercept $dbm $lower $product 3] \
+        iip3_upper [intercept $dbm $upper $upperProduct 3] iip2 [intercept $dbm $lower $beat 2]]
+}
+
+# Phase of a third-order product against 2 phase(near tone) - phase(far tone), within -pi to pi.
+# Near pi the product compresses, near 0 it expands.
+proc fit::product_phase {near far product} {
+    set angle [expr {$product - 2*$near + $far}]
+    return [expr {atan2(sin($angle), cos($angle))}]
+}
+
+# SAMPLES
+# The figure name = number from each log, one a log
+proc fit::logged_figures {logs name} {
+    if {[llength $logs] == 0} {
+        error "logged_figures: no logs"
+    }
+    set values {}
+    foreach log $logs {
+        if {![file readable $log]} {
+            error "no log $log"
         }
-        lappend intercepts [expr {$dbm + 10*log10($fundamental/$product)}]
+        set handle [open $log]
+        set text [read $handle]
+        close $handle
+        set found [regexp -all -inline -line "^[string map {. \\.} $name] = (\\S+)\$" $text]
+        set value [lindex $found 1]
+        if {[llength $found] != 2 || ![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+            error "$log: not one number for $name"
+        }
+        lappend values $value
     }
-    return [tcl::mathfunc::min {*}$intercepts]
+    return $values
+}
+
+# The least value and the sample standard deviation, of two values at least
+proc fit::worst_and_sigma {values} {
+    if {[llength $values] < 2} {
+        error "worst_and_sigma: [llength $values] values, at least 2 needed"
+    }
+    foreach value $values {
+        if {![string is double -strict $value]} {
+            error "worst_and_sigma: '$value' is not a number"
+        }
+    }
+    return [list [tcl::mathfunc::min {*}$values] [math::statistics::stdev $values]]
 }

@@ -167,21 +167,107 @@ test "limiter runs from linear to its limit" {
     expect {[near [fit::limiter_fundamental 1e3 1.0 50.0] [expr {4/acos(-1)}] 1e-2]} "hard clip"
 }
 
-test "stage fit gives back gm, the third-order term and the limit" {
-    set amplitudes {0.0033 0.021 0.033 0.052 0.081 0.126}
-    foreach {g1 c3 s sharpness} {0.0175 3.0 12.0 4.0 0.0175 -4.0 8.0 2.0 0.012 25.0 10.0 8.0} {
-        set currents [lmap a $amplitudes {fit::stage_fundamental $a $g1 $c3 $s $sharpness}]
-        lassign [fit::transconductance_fit $amplitudes $currents] gm third limit fitted
-        expect {[near $gm $g1 1e-3]} "gm $gm against $g1"
-        expect {[near $third $c3 2e-2]} "c3 $third against $c3"
-        expect {[near $limit $s 2e-2]} "s $limit against $s"
-        expect {[near $fitted $sharpness 5e-2]} "sharpness $fitted against $sharpness"
+test "higher-order fit gives back gm, the fifth order and the limit in either order" {
+    set amplitudes {0.0103 0.0327 0.0516 0.0810 0.126}
+    foreach {g1 c3 c5 s sharpness} {0.0112 -12.0 4000.0 0 2 0.0112 -12.0 -300.0 9.0 4.0 0.012 5.0 0.0 9.0 4.0} {
+        set currents [lmap a $amplitudes {fit::stage_fundamental $a $g1 $c3 $c5 $s $sharpness}]
+        foreach order {increasing decreasing} {
+            if {$order eq "decreasing"} {
+                set amplitudes [lreverse $amplitudes]
+                set currents [lreverse $currents]
+            }
+            lassign [fit::higher_order_fit $amplitudes $currents $c3] gm fifth limit fitted unfixed
+            expect {[near $gm $g1 1e-4]} "$order: gm $gm against $g1"
+            expect {abs($fifth - $c5) <= 2e-2*abs($c5) + 20} "$order: c5 $fifth against $c5"
+            expect {abs($limit - $s) <= 2e-2*$s + 1e-9} "$order: s $limit against $s"
+            expect {$s == 0 || [near $fitted $sharpness 5e-2]} "$order: sharpness $fitted against $sharpness"
+            expect {($s == 0) == ("isat" in $unfixed)} "$order: unfixed '$unfixed' with s $s"
+        }
+        set amplitudes [lsort -real $amplitudes]
     }
 }
 
-test "stage fit refuses too few or bad points" {
-    expect {[catch {fit::transconductance_fit {0.01 0.02 0.04 0.08} {1e-4 2e-4 4e-4 8e-4}}]} "four points passed"
-    expect {[catch {fit::transconductance_fit {0.01 0.02 0.04 0.08 0.1} {1e-4 2e-4 bad 4e-4 5e-4}}]} "a word passed"
+test "higher-order fit leaves terms that the runs do not fix neutral" {
+    set amplitudes {0.01 0.02 0.03 0.04}
+    set currents [lmap a $amplitudes {expr {0.011*$a}}]
+    lassign [fit::higher_order_fit $amplitudes $currents 0.0] gm fifth limit fitted unfixed
+    expect {$fifth == 0 && $limit == 0} "c5 $fifth and s $limit from a straight line"
+    expect {$unfixed eq {g5 isat}} "unfixed '$unfixed'"
+    expect {[near $gm 0.011 1e-9]} "gm $gm"
+}
+
+test "higher-order fit refuses too few or bad points" {
+    expect {[catch {fit::higher_order_fit {0.01 0.02} {1e-4 2e-4} -10}]} "two points passed"
+    expect {[catch {fit::higher_order_fit {0.01 0.02 0.04} {1e-4 bad 4e-4} -10}]} "a word passed"
+    expect {[catch {fit::higher_order_fit {0.01 0.02 0.04} {1e-4 2e-4 4e-4} x}]} "a word for c3 passed"
+}
+
+test "two-tone stage gives the polynomial's products" {
+    # a 2-D grid over both tones' phases gives the products of the polynomial directly
+    set count 32
+    set amplitude 0.03
+    lassign {-13.0 2500.0} c3 c5
+    set lower 0.0
+    set product 0.0
+    for {set i 0} {$i < $count} {incr i} {
+        for {set k 0} {$k < $count} {incr k} {
+            set a [expr {2*acos(-1)*$i/$count}]
+            set b [expr {2*acos(-1)*$k/$count}]
+            set v [expr {$amplitude*(cos($a) + cos($b))}]
+            set y [expr {$v + $c3*$v**3 + $c5*$v**5}]
+            set lower [expr {$lower + $y*cos($a)}]
+            set product [expr {$product + $y*cos(2*$a - $b)}]
+        }
+    }
+    set lower [expr {2*$lower/$count**2}]
+    set product [expr {2*$product/$count**2}]
+    lassign [fit::two_tone_stage $amplitude $c3 $c5 0 20e6 1e8] tone upper third
+    expect {[near [lindex $tone 0] $lower 1e-9]} "tone [lindex $tone 0] against $lower"
+    expect {[near [lindex $third 0] $product 1e-9]} "product [lindex $third 0] against $product"
+    expect {[lindex $third 1] == 0} "a quadrature part without an envelope term"
+}
+
+test "two-tone stage puts the envelope term in quadrature with the sign of a time-domain run" {
+    # complex amplitudes from a sampled run of v + c3 v^3 + c5 v^5 + ce v d(envelope)/dt at 5.80
+    # and 5.82 GHz, the envelope v^2 through two poles at 100 MHz
+    lassign [fit::two_tone_stage 0.03 -13.7 2500.0 3e-8 20e6 1e8] tone upper third
+    expect {abs([lindex $third 0] + 6.874e-5) < 0.05*6.874e-5} "product in phase [lindex $third 0]"
+    expect {abs([lindex $third 1] + 4.627e-5) < 0.05*4.627e-5} "product in quadrature [lindex $third 1]"
+    expect {abs([lindex $tone 1] + 4.846e-5) < 0.1*4.846e-5} "lower tone in quadrature [lindex $tone 1]"
+    expect {abs([lindex $upper 1] - 4.189e-5) < 0.1*4.189e-5} "upper tone in quadrature [lindex $upper 1]"
+}
+
+test "third-order fit gives back c3 and the envelope term of either sign" {
+    foreach {c3 c5 ce} {-12.4 5000.0 -8e-8 6.0 0.0 3e-8 -20.0 -800.0 0.0} {
+        lassign [fit::two_tone_stage 0.0103 $c3 $c5 $ce 20e6 1e8] lower upper product
+        set phases [lmap z [list $lower $upper $product] {expr {atan2([lindex $z 1], [lindex $z 0])}}]
+        set ratio [expr {hypot([lindex $product 0], [lindex $product 1])/hypot([lindex $lower 0], [lindex $lower 1])}]
+        lassign [fit::third_order_fit 0.0103 $ratio [fit::product_phase {*}$phases] $c5 20e6 1e8] third envelope
+        expect {[near $third $c3 1e-6]} "c3 $third against $c3"
+        expect {abs($envelope - $ce) <= 1e-6*abs($ce) + 1e-15} "ce $envelope against $ce"
+    }
+}
+
+test "third-order fit refuses a missing or garbled product" {
+    expect {[catch {fit::third_order_fit 0.01 0 3.0 0 20e6 1e8}]} "a zero ratio passed"
+    expect {[catch {fit::third_order_fit 0.01 1.5 3.0 0 20e6 1e8}]} "a ratio above one passed"
+    expect {[catch {fit::third_order_fit 0.01 1e-3 nan 0 20e6 1e8}]} "a nan phase passed"
+    expect {[catch {fit::third_order_fit -0.01 1e-3 3.0 0 20e6 1e8}]} "a negative amplitude passed"
+}
+
+test "stage fit gives back every term from one and two tones" {
+    set amplitudes {0.0103 0.0327 0.0516 0.0810}
+    lassign {0.0112 -12.4 5000.0 -8e-8} g1 c3 c5 ce
+    set currents [lmap a $amplitudes {fit::stage_fundamental $a $g1 $c3 $c5 0 2}]
+    lassign [fit::two_tone_stage 0.0103 $c3 $c5 $ce 20e6 1e8] lower upper product
+    set phases [lmap z [list $lower $upper $product] {expr {atan2([lindex $z 1], [lindex $z 0])}}]
+    set ratio [expr {hypot([lindex $product 0], [lindex $product 1])/hypot([lindex $lower 0], [lindex $lower 1])}]
+    set stage [fit::stage_fit $amplitudes $currents 0.0103 $ratio [fit::product_phase {*}$phases] 20e6 1e8]
+    expect {[near [dict get $stage g1] $g1 1e-4]} "g1 [dict get $stage g1]"
+    expect {[near [dict get $stage g3] [expr {$g1*$c3}] 1e-2]} "g3 [dict get $stage g3]"
+    expect {[near [dict get $stage g5] [expr {$g1*$c5}] 2e-2]} "g5 [dict get $stage g5]"
+    expect {[near [dict get $stage ge] [expr {$g1*$ce}] 1e-2]} "ge [dict get $stage ge]"
+    expect {[dict get $stage isat] == 0 && [dict get $stage unfixed] eq "isat"} "isat [dict get $stage isat], unfixed [dict get $stage unfixed]"
 }
 
 test "pole fit gives back the transimpedance, its sign and the pole" {
@@ -212,12 +298,75 @@ test "p1db interpolates the 1 dB point in either order" {
     expect {[catch {fit::p1db {-40 -30} {19 18.5}}]} "no 1 dB drop passed"
 }
 
-test "iip3 takes the worse side in either order" {
-    set low [fit::iip3 -25 {0.1 0.1} {1e-4 4e-4}]
-    set high [fit::iip3 -25 {0.1 0.1} {4e-4 1e-4}]
-    expect {[near $low [expr {-25 + 10*log10(250.0)}] 1e-9]} "got $low"
-    expect {$low == $high} "$low against $high"
-    expect {[catch {fit::iip3 -25 {0.1 0.1} {0 1e-4}}]} "a zero product passed"
+test "intercepts of the second and third order" {
+    expect {[near [fit::intercept -20 0.3 3e-3 3] 0.0 1e-9]} "third order: [fit::intercept -20 0.3 3e-3 3]"
+    expect {[near [fit::intercept -20 0.3 3e-3 2] 20.0 1e-9]} "second order: [fit::intercept -20 0.3 3e-3 2]"
+    expect {[catch {fit::intercept -20 0.3 0 3}]} "a zero product passed"
+    expect {[catch {fit::intercept -20 bad 3e-3 3}]} "a word passed"
+    expect {[catch {fit::intercept -20 0.3 3e-3 4}]} "a fourth order passed"
+}
+
+test "product phase wraps and tells compression from expansion" {
+    expect {abs([fit::product_phase 0.3 0.5 [expr {0.1 + acos(-1)}]] - acos(-1)) < 1e-9} "compressing product"
+    expect {abs([fit::product_phase 3.0 -3.0 9.0]) < 1e-9} "expanding product, wrapped"
+}
+
+# A two-tone window on the IF grid with a drifting level and 1 ns of guard
+proc two_tone_run {lower product beat drift} {
+    set times {}
+    set values {}
+    set twoPi [expr {2*acos(-1)}]
+    for {set k 0} {$k <= 25500} {incr k} {
+        set t [expr {25e-9 + $k*2e-12}]
+        lappend times $t
+        lappend values [expr {1.3 + $drift*($t - 25e-9)/50e-9 + $lower*cos($twoPi*100e6*$t + 0.4)
+            + $lower*cos($twoPi*120e6*$t) + $product*cos($twoPi*80e6*$t + 1.0)
+            + 2*$product*cos($twoPi*140e6*$t) + $beat*cos($twoPi*20e6*$t + 2.0) + 0.01*cos($twoPi*5.8e9*$t)}]
+    }
+    return [list $times $values]
+}
+
+test "two-tone intercepts take out a drifting level" {
+    lassign [two_tone_run 0.3 3e-3 3e-2 2e-3] times values
+    set figures [fit::two_tone_intercepts $times $values -20]
+    expect {abs([dict get $figures iip3]) < 0.01} "iip3 [dict get $figures iip3]"
+    expect {abs([dict get $figures iip3_upper] - (-20 + 10*log10(0.3/6e-3))) < 0.01} "upper [dict get $figures iip3_upper]"
+    expect {abs([dict get $figures iip2] - 0.0) < 0.01} "iip2 [dict get $figures iip2]"
+}
+
+test "two-tone intercepts refuse a run without its guard or with a hole" {
+    lassign [two_tone_run 0.3 3e-3 3e-2 0] times values
+    expect {[catch {fit::two_tone_intercepts [lrange $times 0 25000] [lrange $values 0 25000] -20}]} "no guard passed"
+    expect {[catch {fit::two_tone_intercepts $times [lrange $values 0 end-1] -20}]} "a short column passed"
+    expect {[catch {fit::two_tone_intercepts [lrange $times 0 1000] [lrange $values 0 1000] -20}]} "a short run passed"
+}
+
+test "periodic window interpolates its ends onto the period" {
+    set times {0.0 0.3 0.7 1.0 1.03 1.05}
+    set values {0.0 0.3 0.7 1.0 1.03 1.05}
+    lassign [fit::periodic_window $times $values 1.0] windowTimes windowValues
+    expect {[lindex $windowTimes 0] == 0.0 && [lindex $windowTimes end] == 1.0} "times $windowTimes"
+    expect {abs([lindex $windowValues end] - [lindex $windowValues 0]) < 1e-12} "a ramp left $windowValues"
+}
+
+test "logged figures read one number a log" {
+    set good [file join $cases two_tone_good.log]
+    expect {[fit::logged_figures [list $good $good] iip2_dbm] eq {18.66 18.66}} "got [fit::logged_figures [list $good] iip2_dbm]"
+    expect {[fit::logged_figures [list $good] iip3_dbm] eq {1.876}} "iip3 read [fit::logged_figures [list $good] iip3_dbm]"
+    foreach fixture {two_tone_garbled.log two_tone_truncated.log no_such.log} {
+        expect {[catch {fit::logged_figures [list $good [file join $cases $fixture]] iip2_dbm}]} "$fixture was read"
+    }
+    expect {[catch {fit::logged_figures {} iip2_dbm}]} "no logs passed"
+}
+
+test "worst and sigma in either order" {
+    foreach values {{18.0 20.0 22.0} {22.0 20.0 18.0}} {
+        lassign [fit::worst_and_sigma $values] worst sigma
+        expect {$worst == 18.0} "worst $worst of $values"
+        expect {[near $sigma 2.0 1e-12]} "sigma $sigma of $values"
+    }
+    expect {[catch {fit::worst_and_sigma {18.0}}]} "one value passed"
+    expect {[catch {fit::worst_and_sigma {18.0 x}}]} "a word passed"
 }
 
 test "port resistance of a matched pin is 50 ohm" {
