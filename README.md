@@ -26,7 +26,8 @@ on the tree as committed (bench, corner and point named in the table). mixer_cor
 (layout/mixer_core.tcl) and every bench of that run simulates its extracted netlist, with capacitance only.
 The bias, rail, LO buffer and IF amplifier stay schematics with estimated wire loads, and the wire loads outside
 the core sit in comet_mixer.spice. The sign-off's table therefore labels each figure "schematic", because not
-every block of the run is extracted. Model rows come from the Verilog-A model fitted in the same run at each
+every block of the run is extracted. Model rows come from the Verilog-A model fitted at each corner, and
+since its two-tone fit they are taken from `signoff sim signoff/mixer.toml model --corner CORNER` at each
 corner. `make tt` repeats the tt runs of the transistor benches. doc/datasheet.md gives minimum, typical and
 maximum of every row.
 
@@ -37,14 +38,14 @@ maximum of every row.
 | gain spread | at most 4 dB | 2.09 dB over all corners | met | extracted core | gain and gain_peak rows |
 | lo_rf_isolation | at least 35 dB | 69.4 dB, worst of 10 samples | met at every corner (worst 67.8 dB) | extracted core | isolation, tt, mismatch samples 1-10 |
 | vce_peak | at most 1.5 V | 1.377 V | met at every corner (worst 1.417 V) | extracted core | vce, tt, 27 C, 3.6 V |
-| p1db | at least -16 dBm | -7.38 dBm | met at every corner (worst -9.67 dBm) | model | model, tt, 27 C, 3.3 V |
-| model_agreement | within 1 dB | -0.005 dB | met at every corner (-0.005 to +0.003 dB) | model against extracted core | model, tt, 27 C, 3.3 V, -30 dBm |
+| p1db | at least -16 dBm | -8.92 dBm | met at every corner (worst -10.26 dBm) | model | model, tt, 27 C, 3.3 V |
+| model_agreement | within 1 dB | -0.011 dB | met at every corner (-0.011 to +0.004 dB) | model against extracted core | model, tt, 27 C, 3.3 V, -30 dBm |
 | power | at most 40 mW | 31.0 mW | met | extracted core | power, tt, 27 C, 3.3 V |
 | startup | at least 15 dB | 19.38 dB | met at every corner (worst 19.16 dB) | extracted core | startup, tt, 27 C, 3.3 V |
 | function_tt | at least 15 dB | 19.46 dB | met | extracted core | conversion, tt, 27 C, 3.3 V |
 | function | at least 15 dB | 19.46 dB | met at every corner (worst 19.23 dB) | extracted core | conversion, each corner's own supply and temperature |
 | stability | at least 45 deg | 57.9 deg | met at every corner (worst 57.6 deg) | extracted core | loop, tt, 27 C, 3.3 V |
-| iip3 (stretch) | at least -4 dBm | 18.2 dBm | met at every corner (worst 1.2 dBm) | model | model, tt, 27 C, 3.3 V, two tones at -25 dBm |
+| iip3 (stretch) | at least -4 dBm | 3.45 dBm | missed at slow_cold (-5.49 dBm) | model | model, tt, 27 C, 3.3 V, two tones at -20 dBm |
 | nf_ssb (stretch) | at most 15 dB | 16.6 dB (estimate) | missed (15.7 to 18.0 dB) | extracted core | noise, tt, 27 C, 3.3 V |
 
 The drawn core has a configuration of its own, signoff/mixer_core.toml, from
@@ -57,7 +58,8 @@ matching and the extracted capacitance against the estimates it replaced.
 The same run catches both planted circuit faults (tests/faults). A start-up pull-up whose gate is tied the
 wrong way fails the startup row, and the bias's injection mirror drawn as ten units instead of one starves
 the quad at large signal, so the fitted model's P1dB falls to -19.4 dBm at tt (-16.7 dBm at best) and fails
-the p1db row.
+the p1db row. With the two-tone fit the model bench on a patched copy gives -24.6, -25.5 and -18.7 dBm at tt,
+slow_cold and fast_hot.
 
 The project adds its own rows in signoff/mixer.toml, judged in the same run:
 
@@ -69,6 +71,8 @@ The project adds its own rows in signoff/mixer.toml, judged in the same run:
 | compression | at least -1 dB | -0.09 dB | met at every corner (-0.23 to +0.16 dB) | extracted core | compression, tt, 27 C, 3.0 V |
 | quad_trough | at least 20 uA | 4.8 uA | missed (0.25 uA at slow_cold, -40 C) | extracted core | vce, tt, 27 C, 3.6 V |
 | if_level_sigma | at most 10 mV | 11.2 mV | missed after three attempts (11.2 to 11.7 mV) | extracted core | level, tt, mismatch samples 1-10 |
+| iip3_error | within 2 dB | +1.57 dB | missed at slow_cold after three attempts (-6.31 dB; +1.46 dB at fast_hot) | model against extracted core | model, tt, 27 C, 3.3 V, two tones at -20 dBm |
+| iip3_transistor (stretch) | at least -4 dBm | 1.88 dBm | met at every corner (worst 0.82 dBm) | extracted core | model, tt, 27 C, 3.3 V, two tones at -20 dBm |
 
 Beside these rows the benches print figures that no row judges, at tt, 27 C: the LO drive at the quad bases
 (0.250 V peak differential at 3.3 V, 0.177 V at slow_cold, -40 C and 0.348 V at fast_hot, 125 C), the IF
@@ -97,13 +101,16 @@ make layout           # build/gds/mixer_core.gds from layout/mixer_core.tcl
 make signoff          # the model, then both configurations, the drawn core's and the chain's
 make crossings        # the blocks' shortest benches at the corner crossings, outside CI
 make isolation-floor  # the isolation bench's numerical floor, outside CI
+make iip2             # IIP2 of two -20 dBm tones over 10 mismatch samples at tt, worst and sigma, outside CI
+make p1db-sweep       # the transistor chain's P1dB at each corner's own point, outside CI
 make png              # redraws doc/mixer_core_layout.png
 make model            # build/model/comet_mixer.osdi from model/comet_mixer.va (OpenVAF)
 make plots            # redraws the datasheet's plots from a sign-off run (PLOT_RUN=build/signoff/mixer)
 ```
 
 `make tt` exits non-zero while a row that it runs is missed; today that is quad_trough from the vce bench.
-`make signoff` runs the model bench too, which takes about 5 minutes a corner on one core.
+`make signoff` runs the model bench too, which takes 5.5 to 7.5 minutes a corner on one core (it prints its own
+seconds).
 `.ci/run` runs the tests, builds the layout and the model, runs `signoff run` on every configuration in
 signoff/ and prints the open items. The IP holds no logic, so there is no logic bench, no Verilog and no
 OpenROAD flow.

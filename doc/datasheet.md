@@ -63,9 +63,9 @@ temperature that the row sweeps. Typical is tt at 27 C and 3.3 V, or the row's o
 | peak Vce of any npn13G2 | 3.6 V, RF -16 dBm, LO on | 1.364 V | 1.377 V | 1.417 V | at most 1.5 V | extracted core | vce |
 | supply power | 3.3 V, 27 C, tt, LO on, RF off | | 31.0 mW | | at most 40 mW | extracted core | power |
 | phase margin, least of every loop | each corner's own point | 57.6 deg | 57.9 deg | 58.9 deg | at least 45 deg | extracted core | loop |
-| input P1dB | each corner's own point | -9.67 dBm | -7.38 dBm | -6.86 dBm | at least -16 dBm | model | model |
-| model gain less transistor gain | -30 dBm | -0.005 dB | -0.005 dB | +0.003 dB | within 1 dB | model and extracted core | model |
-| IIP3 (stretch) | 5.800 and 5.801 GHz, -25 dBm a tone | 1.2 dBm | 18.2 dBm | 18.2 dBm | at least -4 dBm | model | model |
+| input P1dB | each corner's own point | -10.26 dBm | -8.92 dBm | -8.92 dBm | at least -16 dBm | model | model |
+| model gain less transistor gain | -30 dBm | -0.011 dB | -0.011 dB | +0.004 dB | within 1 dB | model and extracted core | model |
+| IIP3 (stretch) | 5.80 and 5.82 GHz, -20 dBm a tone | -5.49 dBm | 3.45 dBm | 3.45 dBm | at least -4 dBm | model | model |
 | SSB noise figure (stretch, estimate) | quad frozen in each state, LO buffer noise left out | 15.69 dB | 16.63 dB | 18.02 dB | at most 15 dB | extracted core | noise |
 
 The project adds rows of its own, judged in the same run.
@@ -78,6 +78,8 @@ The project adds rows of its own, judged in the same run.
 | IF amplifier gain | differential collectors to if_out, 1 MHz | -0.019 dB | -0.015 dB | -0.014 dB | within 0.3 dB | schematic | if_path |
 | IF amplifier droop | 1 to 100 MHz | 0.015 dB | 0.068 dB | 0.117 dB | at most 0.2 dB | schematic | if_path |
 | IF output level, sigma | 10 mismatch samples, LO on, RF off | 11.2 mV | 11.2 mV | 11.7 mV | at most 10 mV (missed) | extracted core | level |
+| model IIP3 less transistor IIP3 | 5.80 and 5.82 GHz, -20 dBm a tone | -6.31 dB | +1.57 dB | +1.57 dB | within 2 dB (missed) | model and extracted core | model |
+| transistor IIP3 (stretch) | 5.80 and 5.82 GHz, -20 dBm a tone | 0.82 dBm | 1.88 dBm | 1.88 dBm | at least -4 dBm | extracted core | model |
 
 The drawn core measures 187.7 by 93.2 um (17,529 um2). Area is reported only.
 
@@ -115,31 +117,52 @@ now set the figure, which sits 0.7 to 3 dB above the stretch limit of 15 dB.
 ## Model
 
 model/comet_mixer.va is a Verilog-A model for OpenVAF with these terms: the RF and LO ports' input resistances,
-the input stage's transconductance with a third-order term and a smooth limit, tanh switching of the quad with
-a fitted switching voltage, one IF pole with the IF transimpedance, and the IF amplifier's output limit around
-its output level. The model bench (benches/model.tcl) fits one parameter set a corner from block runs at that
-corner, with mixer_core extracted. The input stage is fitted from the quad collectors' IF current at -40 to
--12 dBm, the switching voltage from that current at LO levels of -30 to -12 dBm, the IF pole from an .ac run
-of the IF path and the output limit from large 100 MHz swings. None of these runs is the figure the model is
-compared on. The comparison is the whole transistor chain's gain at -30 dBm.
+the input stage's transconductance with third- and fifth-order terms, an envelope term and a smooth limit,
+tanh switching of the quad with a fitted switching voltage, one IF pole with the IF transimpedance, and the IF
+amplifier's output limit around its output level. The envelope term is the RF voltage times the rate of change
+of v^2 through two poles at 100 MHz, so it acts on the beat of two tones and leaves a single tone alone.
+
+The model bench (benches/model.tcl) fits one parameter set a corner from runs of the transistor chain at that
+corner, with mixer_core extracted. The third-order term and the envelope term come from the in-phase and
+quadrature parts of the quad collectors' 80 MHz product under two tones of -30 dBm at 5.80 and 5.82 GHz. gm,
+the fifth-order term and the limit come from the collectors' IF current for one tone at -30 to -12 dBm, and a
+term that these runs do not fix is left at its neutral value (the bench names it). The switching voltage comes
+from the LO at -24 and -12 dBm, the IF pole from an .ac run of the IF path and the output limit from large
+100 MHz swings. The model is compared with the transistor chain on the gain at -30 dBm and on IIP3 at two
+tones of -20 dBm, a level the fit never sees.
 
 | parameter | tt | slow_cold | fast_hot | unit |
 |---|---|---|---|---|
 | rin | 53.7 | 56.3 | 52.1 | ohm |
 | rlo | 66.1 | 58.7 | 76.1 | ohm |
-| gm | 17.73 | 16.66 | 18.54 | mA/V |
-| g3 | -0.0033 | 0.152 | 0.0000 | A/V3 |
-| isat | 4.28 | 606 | 0.0059 | A |
-| vsw | 25.0 | 22.5 | 30.0 | mV |
+| gm | 17.72 | 16.64 | 18.53 | mA/V |
+| g3 | -0.224 | -0.0053 | -0.233 | A/V3 |
+| g5 | 89.4 | 42.6 | 74.6 | A/V5 |
+| ge | -1.34 | -8.92 | 1.62 | nA s/V3 |
+| isat | 1.70 | 1.46 | 1.72 | mA |
+| vsw | 23.9 | 21.6 | 28.8 | mV |
 | zt | -891 | -954 | -832 | V/A |
 | fp | 276 | 219 | 308 | MHz |
 | vsat | 1.051 | 0.787 | 1.191 | V |
 | vout | 1.297 | 1.300 | 1.288 | V |
 
-At -16 dBm the model gives 19.42, 19.37 and 19.21 dB against the transistor chain's 19.36, 19.23 and 19.21 dB
-(tt, slow_cold, fast_hot). Its P1dB is set by the IF amplifier's output limit. The third-order term is small
-at tt and fast_hot, so IIP3 there is large and poorly determined, and no two-tone run on the transistors checks
-it.
+These come from `signoff sim signoff/mixer.toml model --corner CORNER`, each corner's own supply and
+temperature. At -16 dBm the model gives 19.35, 19.30 and 19.19 dB against the transistor chain's 19.36, 19.23
+and 19.21 dB (tt, slow_cold, fast_hot). Its P1dB is set by the IF amplifier's output limit.
+
+The same runs give the transistor chain's own two-tone figures at if_out, two tones of -20 dBm:
+
+| figure | tt | slow_cold | fast_hot | unit |
+|---|---|---|---|---|
+| IIP3, 80 MHz product against the 100 MHz tone | 1.88 | 0.82 | 1.46 | dBm |
+| IIP3, 140 MHz product against the 120 MHz tone | 4.50 | 1.43 | 0.49 | dBm |
+| IIP2, 20 MHz beat against the 100 MHz tone | 18.7 | 18.0 | 17.0 | dBm |
+| IIP3 at the quad collectors, 80 MHz | -0.77 | -4.01 | 3.50 | dBm |
+| model IIP3, 80 MHz | 3.45 | -5.49 | 2.92 | dBm |
+
+The model's IIP3 is within 2 dB of the transistors' at tt and fast_hot and 6.3 dB low at slow_cold. The
+input stage's products are mostly in quadrature with the tones, and the IF amplifier makes quadrature
+products of its own that cancel most of them at if_out, which the model does not hold (doc/failures.md).
 
 ![gain against RF input power](compression.png)
 

@@ -216,6 +216,46 @@ Figures name the run that gave them; "sandbox" means a plain ngspice deck run ou
   run within 1 dB, which a drive that did not take misses by 4 dB. At fast_hot the operating point prints 'Warning: singular matrix'
   for the extracted core's dummy HBTs (every terminal on vss) before gmin stepping completes, and the log scan
   took it for a failure; it no longer matches warnings.
+- **The transistor IIP3 at if_out moved by up to 1.7 dB with the start of the two-tone window.** Two
+  faults lay behind it. A window cut at the nearest sample missed 50 ns by a step, which leaked the 1.3 V
+  output level into the 80 MHz bin at about half the product's size. And the IF output level still settles
+  after 30 ns (0.3 mV in 50 ns at -30 dBm a tone, 2 mV at -20 dBm), which leaks into the 20 and 80 MHz bins
+  (sandbox, tt). Every two-tone window is now interpolated onto exactly 50 ns, and the drift is taken from
+  the change of the mean over a 1 ns guard one period apart and removed. The intercepts then hold within
+  0.05 dB for windows starting from 15 to 29 ns, and the IIP2 within 0.3 dB.
+- **The first fit from the new runs read a constant collector current.** The .save lines for the quad's
+  collector currents sat in a braced Tcl string with escaped brackets, so ngspice saved nothing under
+  those names, and `let` took each device's last value. third_order_fit refused the run (a product 1.35
+  times the tone). The brackets are no longer escaped.
+- **iip3_error misses at slow_cold.** The model's input stage carries the fifth-order term and an envelope
+  term (v d(envelope)/dt, the envelope being v^2 through two poles at 100 MHz). g3 comes from the in-phase
+  part of the collectors' 80 MHz product at -30 dBm a tone and the envelope term from its quadrature part,
+  and g5 and the limit from the one-tone levels. Against two tones of -20 dBm at if_out
+  (`signoff sim signoff/mixer.toml model --corner CORNER`, extracted core):
+
+  | corner    | transistors | model     | iip3_error | collectors alone |
+  |-----------|-------------|-----------|------------|------------------|
+  | tt        | 1.88 dBm    | 3.45 dBm  | +1.57 dB   | -0.77 dBm        |
+  | slow_cold | 0.82 dBm    | -5.49 dBm | -6.31 dB   | -4.01 dBm        |
+  | fast_hot  | 1.46 dBm    | 2.92 dBm  | +1.46 dB   | 3.50 dBm         |
+
+  The runs show two things that this model does not hold. The collectors' products are mostly in
+  quadrature (111 deg at slow_cold, -30 dBm), with the same sign on both sides, while an envelope term
+  gives the lower and upper products opposite signs. And the IF amplifier makes a quadrature product of its
+  own (-101 deg at slow_cold and -94 deg at tt for two IF tones of 0.1 V into the collectors, and 10 to 11
+  times larger at 0.3 V), which cancels most of the input stage's at if_out. Three further attempts, each
+  fitted from the bench's transistor runs at tt and slow_cold and run as a model in ngspice (sandbox):
+
+  | attempt | tt | slow_cold |
+  |---|---|---|
+  | a charge term d(q3 v^3)/dt in place of the envelope term, and a slew term ks (rate/(2 pi 100 MHz))^3 in the IF path, fitted from two IF tones of 0.1 V | +3.8 dB | -4.3 dB |
+  | third and fifth order, in phase and in quadrature, from the collectors' products at -30 and -25 dBm a tone, the limit from the one-tone levels, and the slew term | -3.9 dB | -4.2 dB |
+  | the model above with the slew term added | +5.7 dB | -4.2 dB |
+
+  None was kept. The collectors' product at -20 dBm follows no low-order expansion of the runs at lower
+  levels: at slow_cold its quadrature part grows 7.5 times for 10 dB, against 10 for a cubic, and its
+  in-phase part changes sign. At if_out the figure is then the small difference of two large products, so an
+  error of 30% in either moves it by several dB. The row stays open (signoff/pending).
 
 ## Datasheet
 

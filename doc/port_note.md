@@ -129,15 +129,16 @@ The original's figures are the article's measurements (Section 3, LO -9 dBm, IF 
 one run, `signoff run signoff/mixer.toml -j 6 --out build/full-mixer2`, in which mixer_core is simulated from
 its extracted layout (capacitance only) and the bias, rail, LO buffer and IF amplifier are schematics. The
 sign-off table labels these figures "schematic", because not every block is extracted. P1dB and IIP3 come
-from the Verilog-A model that the same run fitted at each corner.
+from the Verilog-A model fitted at each corner by the model bench (`signoff sim signoff/mixer.toml model`),
+which also runs the transistor chain with two tones.
 
 | figure | original, 0.8 um SiGe | comet-mixer | bench and point |
 |---|---|---|---|
 | RF and IF | 5.7 GHz to 100 MHz (also 2.4 and 5.2 GHz) | 5.8 GHz to 100 MHz | |
 | conversion gain | 25 dB at 5.7 GHz | 19.46 dB, 18.18 to 20.28 dB over all points | conversion, tt, 27 C, 3.3 V, and the gain row |
 | S11 | below -18 dB, DC to 20 GHz | -14.80 dB (highest over 5.0 to 6.5 GHz), -13.11 dB at the worst point | s11, tt, 27 C, and slow_cold, 125 C, 3.0 V |
-| input P1dB | -14 dBm | -7.4 dBm, -9.7 dBm at the worst corner (model) | model, tt and slow_cold |
-| IIP3 | -6 dBm | 18.2 dBm, 1.2 dBm at the worst corner (model) | model, tt and slow_cold |
+| input P1dB | -14 dBm | -8.9 dBm, -10.3 dBm at the worst corner (model) | model, tt and slow_cold |
+| IIP3 | -6 dBm | 1.9 dBm, 0.8 dBm at the worst corner (transistors); model 3.5 and -5.5 dBm | model, tt and slow_cold, two tones of -20 dBm |
 | SSB noise figure | not given | 16.6 dB (estimate), 15.7 to 18.0 dB over corners | noise, tt, 27 C, 3.3 V, quad frozen in each state |
 | LO-RF isolation | 47 dB at 5.7 GHz | 69.4 dB, 67.8 dB at the worst corner | isolation, worst of 10 mismatch samples, tt and fast_hot |
 | supply | 3.3 V | 3.0 to 3.6 V | |
@@ -146,8 +147,8 @@ from the Verilog-A model that the same run fitted at each corner.
 
 The gain falls by about 1 dB from -40 to 125 C at every corner and supply, and moves by less than 0.03 dB with
 the supply (doc/gain_temperature.png). Our P1dB is set by the IF amplifier's output swing, not by the input
-stage, and the model's third-order term is small at tt, so its IIP3 there is large and is not checked by a
-two-tone run on the transistors.
+stage. The transistor chain's IIP3 comes from two tones of -20 dBm at 5.80 and 5.82 GHz, and the model
+holds it within 2 dB at tt and fast_hot but not at slow_cold.
 
 The gap in gain is not split here, because the article gives neither its load resistors nor its IF
 amplifier's gain. Ours follows from R_L of about 1 kohm on the 2.6 V rail and a 0 dB IF amplifier. Our S11
