@@ -2,21 +2,22 @@
 
 * BIAS
 XMNB iif iif vss vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ iif diode, 5 uA/um
-* The output source runs from the flat vref/20 kohm current so its 100 MHz swing holds cold.
-* The first stage stays on iif, whose PTAT rise keeps the loop crossing up when hot.
+* The output source and the first stage run from the flat vref/20 kohm current. On the bias's
+* PTAT iif the first stage's current doubled from -40 to 125 C, and the whole chain's IF gain at
+* 100 MHz then moved by 0.9 dB between slow_cold and fast_hot.
 XMPX flat vi_gate vdd vdd sg13_hv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u $ copy of XMVI, 65 uA
 XMNX flat flat vss vss sg13_hv_nmos w=13u l=1u ng=1 as=4.42p ad=4.42p ps=26.7u pd=26.7u $ density of XMNB
 XMNP pbias flat vss vss sg13_hv_nmos w=11u l=1u ng=2 as=3.74p ad=2.09p ps=23.4u pd=11.8u $ 55 uA, sets XMS
 XMPB pbias pbias vdd vdd sg13_hv_pmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u $ density of XMS
-XMNF pfold iif vss vss sg13_hv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u $ 40 uA
+XMNF pfold flat vss vss sg13_hv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u $ 40 uA flat, fold current holds cold
 XMPF pfold pfold vdd vdd sg13_hv_pmos w=3.5u l=0.9u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u $ density of XMF1/XMF2
-XMNC pcascode iif vss vss sg13_hv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u $ 40 uA
+XMNC pcascode flat vss vss sg13_hv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u $ 40 uA flat
 XMPC pcascode pcascode vdd vdd sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ narrow, fold sources keep 0.5 V
 XCPB pbias vdd cap_cmim w=25u l=25u $ 0.9 pF, XMS drain swing off pbias
 XCPF pfold vdd cap_cmim w=25u l=25u $ 0.9 pF decoupling
 
 * INPUT PAIR
-XMT tail iif vss vss sg13_hv_nmos w=160u l=1u ng=16 as=33.4p ad=30.4p ps=187u pd=166u $ 40x, 0.8 mA
+XMT tail flat vss vss sg13_hv_nmos w=160u l=1u ng=16 as=33.4p ad=30.4p ps=187u pd=166u $ 0.8 mA flat, loop crossing steady over corners
 XM1 fold_neg neg tail vss sg13_hv_nmos w=28u l=0.9u ng=4 as=7.42p ad=5.32p ps=44.1u pd=29.5u $ 1.6 mS, 65 fF at neg, long for offset
 XM2 fold_pos pos tail vss sg13_hv_nmos w=28u l=0.9u ng=4 as=7.42p ad=5.32p ps=44.1u pd=29.5u $ matches XM1
 
@@ -46,14 +47,16 @@ XCF vref_filtered vss cap_cmim w=80u l=80u $ 9.6 pF, corner near 170 kHz
 
 * OUTPUT LEVEL
 * R2P returns to a follower copy of the filtered vref, so the level is vref plus this loop's
-* offset and no current enters the gain network.
+* offset and no current enters the gain network. Between the loop's crossing and the corner of
+* XCLL the level node is the follower's 1/gm, which R2P's signal current turns into gain peaking
+* near 15 MHz (0.2 dB with a 380 ohm follower), so the follower is wide and runs at 1.1 mA.
 XMLT level_tail iif vss vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 20 uA
 XMLA level_mirror vref_filtered level_tail vss sg13_hv_nmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u $ large area for offset
 XMLB level_drive level level_tail vss sg13_hv_nmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u $ matches XMLA
 XMLP level_mirror level_mirror vdd vdd sg13_hv_pmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.4u pd=16.8u $ weak inversion, little room under vdd
 XMLQ level_drive level_mirror vdd vdd sg13_hv_pmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.4u pd=16.8u $ matches XMLP
-XMLF vdd level_drive level vss sg13_hv_nmos w=80u l=1u ng=8 as=20.2p ad=15.2p ps=117u pd=83u $ follower, wide for a low gate
-XMLS level flat vss vss sg13_hv_nmos w=80u l=1u ng=8 as=20.2p ad=15.2p ps=117u pd=83u $ 400 uA flat, R2P brings in 60 to 115 uA
+XMLF vdd level_drive level vss sg13_hv_nmos w=240u l=1u ng=24 as=50.6p ad=45.6p ps=283u pd=249u $ follower, 1/gm under 140 ohm
+XMLS level flat vss vss sg13_hv_nmos w=240u l=1u ng=24 as=50.6p ad=45.6p ps=283u pd=249u $ 1.2 mA flat, R2P brings in 60 to 115 uA
 XCLC level_drive vdd cap_cmim w=36.5u l=36.5u $ 2 pF, dominant pole, crossing near 6.5 MHz
 XCLL level vss cap_cmim w=80u l=80u $ 9.6 pF, holds the level at 100 MHz
 
