@@ -174,18 +174,19 @@ $control.endc"]
     # ONE TONE
     # The -30 dBm run is the conversion bench's, one IF period after 30 ns of settling, and serves
     # both the comparison and the fit. The other levels settle for 15 ns, which holds the IF current
-    # within 0.1% of its value after 30 ns.
+    # within 0.1% of its value after 30 ns, and take steps of 4 ps, as the two-tone runs do, which
+    # halves their time.
     set control ""
-    set runs [list [list rf $rfSmall $loNominal 30n 40n]]
+    set runs [list [list rf $rfSmall $loNominal 30n 40n 2p]]
     foreach level [lrange $rfLevels 1 end] {
-        lappend runs [list rf $level $loNominal 15n 25n]
+        lappend runs [list rf $level $loNominal 15n 25n 4p]
     }
     foreach level $loLevels {
-        lappend runs [list lo $rfSmall $level 15n 25n]
+        lappend runs [list lo $rfSmall $level 15n 25n 4p]
     }
     foreach run $runs {
-        lassign $run kind rfLevel loLevel settling stop
-        append control "alterparam prf=$rfLevel\nalterparam plo=$loLevel\nreset\ntran 1p $stop $settling 2p\n"
+        lassign $run kind rfLevel loLevel settling stop step
+        append control "alterparam prf=$rfLevel\nalterparam plo=$loLevel\nreset\ntran 1p $stop $settling $step\n"
         append control "let idiff = $collectorCurrent\n"
         append control "wrdata ${kind}_[expr {abs($kind eq "rf" ? $rfLevel : $loLevel)}].txt v(rf) v(lop) v(lon) v(if_out) idiff\n"
     }
