@@ -82,6 +82,11 @@ proc simulate {name text} {
         if {[regexp -nocase {error|too small|interrupted|aborted} $line]} {
             error "$name.sp: $line"
         }
+        # ngspice only warns of a parameter that the compiled model lacks, and runs without it: a model
+        # compiled before its source last changed would be fitted and compared in silence.
+        if {[regexp -nocase {unrecognized parameter} $line]} {
+            error "$name.sp: $line (make model rebuilds build/model/comet_mixer.osdi)"
+        }
     }
 }
 
