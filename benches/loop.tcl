@@ -13,6 +13,11 @@ set breaks {
 }
 set pass {rail xrail sg13_hv_pmos gate {vcc vdd} 48}
 
+# The loop of positive feedback, in the same columns: the PTAT core, broken at its unit PMOS
+set positives {
+    ptat    bias   xbias sg13_hv_pmos ptat_gate   {core_drain1 vdd}        4 1e-3 20
+}
+
 # The rail's loop is run at both ends of its load range (pass device current, A).
 set railLoads {light 1.4e-3 heavy 3.5e-3}
 
@@ -28,22 +33,44 @@ proc device_sum {instance type pieces value} {
     return [join $terms " + "]
 }
 
+# The deck's nets on comet_mixer's ports
+set topNets {vdd 0 rf lop lon if_out}
+
+# NODE OF A BLOCK'S NET
+# A block's port is no node of its own in ngspice (xdut.xbias.vdd would be a new, floating one), so
+# a port is followed out through comet_mixer to the net it meets there or at the deck.
+proc chain_node {ports cells instance net} {
+    global topNets
+    lassign [dict get $cells comet_mixer $instance] nets model
+    set index [lsearch -exact [dict get $ports $model] $net]
+    if {$index < 0} {
+        return xdut.$instance.$net
+    }
+    set outer [lindex $nets $index]
+    set index [lsearch -exact [dict get $ports comet_mixer] $outer]
+    if {$index < 0} {
+        return xdut.$outer
+    }
+    return [lindex $topNets $index]
+}
+
 # NETLIST OF THE BREAKS
-proc break_elements {loop instance drain source} {
-    return "e$loop ${loop}_copy 0 xdut.$instance.GATE 0 1
+proc break_elements {loop gate drain source} {
+    return "e$loop ${loop}_copy 0 $gate 0 1
 c$loop ${loop}_copy ${loop}_ac 1e12
 r$loop ${loop}_ac 0 1
-g${loop}_cancel xdut.$instance.$drain xdut.$instance.$source ${loop}_ac 0 0
-g${loop}_test xdut.$instance.$drain xdut.$instance.$source ${loop}_test 0 0
+g${loop}_cancel $drain $source ${loop}_ac 0 0
+g${loop}_test $drain $source ${loop}_test 0 0
 v${loop}_test ${loop}_test 0 dc 0 ac 0
 "
 }
 
-# CONTROL OF ONE LOOP
+# SWEEP OF ONE LOOP
 # The gate term is cancelled with gm from the operating point; gm is read again after the sweep and
 # what is left of the gate term is taken out of the result, because a loop gain near 1e5 (the CTAT
-# loop) needs a cancellation finer than the operating point repeats.
-proc loop_control {loop gm gate start points prefix} {
+# loop) needs a cancellation finer than the operating point repeats. The loop gain is left in
+# NAME_loop and NAME_db, taken so that a negative feedback loop reads positive at DC.
+proc loop_sweep {loop gm gate start points prefix} {
     set name $prefix$loop
     return "
 alter @g${loop}_cancel\[gain\] = 0
@@ -71,8 +98,22 @@ end
 let measured = -v($gate)
 let ${name}_loop = gm_sweep*measured/(gm_used - gm_left*measured)
 let ${name}_db = db(${name}_loop)
-let ${name}_deg = 180/pi*cph(${name}_loop)
 let ${name}_dc_db = ${name}_db\[0\]
+"
+}
+
+proc loop_reset {loop} {
+    return "alter v${loop}_test ac = 0
+alter @g${loop}_cancel\[gain\] = 0
+alter @g${loop}_test\[gain\] = 0
+"
+}
+
+# MARGIN OF A NEGATIVE FEEDBACK LOOP
+proc loop_control {loop gm gate start points prefix} {
+    set name $prefix$loop
+    return "[loop_sweep $loop $gm $gate $start $points $prefix]
+let ${name}_deg = 180/pi*cph(${name}_loop)
 let ${name}_cross_hz = -1
 let ${name}_cross_deg = 1e30
 meas ac ${name}_cross_hz when ${name}_db=0 fall=1
@@ -101,10 +142,29 @@ end
 let ${name}_margin_deg = 180 + ${name}_cross_deg
 print ${name}_dc_db ${name}_gm_shift ${name}_cross_hz ${name}_margin_deg
 set ${name}_margin = \"\$&${name}_margin_deg\"
-alter v${loop}_test ac = 0
-alter @g${loop}_cancel\[gain\] = 0
-alter @g${loop}_test\[gain\] = 0
-"
+[loop_reset $loop]"
+}
+
+# PEAK OF A POSITIVE FEEDBACK LOOP
+# The PTAT core's two mirrors close a loop of positive feedback whose gain stays below 1 where the
+# core holds its current; the bench prints the largest gain over the sweep and where it lies.
+proc peak_control {loop gm gate start points} {
+    set name $loop
+    return "[loop_sweep $loop $gm $gate $start $points {}]
+let ${name}_peak_db = 1e30
+let ${name}_peak_hz = -1
+meas ac ${name}_peak_db max ${name}_db
+meas ac ${name}_peak_hz max_at ${name}_db
+if ${name}_peak_db gt 1e29
+  echo \"error: $name: no largest loop gain\"
+  quit 1
+end
+if ${name}_peak_hz lt 0
+  echo \"error: $name: no frequency of the largest loop gain\"
+  quit 1
+end
+print ${name}_dc_db ${name}_gm_shift ${name}_peak_db ${name}_peak_hz
+[loop_reset $loop]"
 }
 
 # RAIL LOAD
@@ -136,19 +196,22 @@ print pass_${name}_ma load_${name}_ma vcc_${name}_v
 }
 
 proc run_bench {} {
-    global env root breaks pass railLoads
+    global env root breaks positives pass railLoads topNets
     set dir $env(SIGNOFF_DIR)
     set netlist $env(SIGNOFF_NETLIST)
 
     # DEVICES BY THEIR NETS
+    set chain [list $netlist [file join $root cells comet_mixer.spice]]
+    set ports [netlist::ports $chain]
+    set cells [netlist::instances $chain]
     set elements ""
     set gms [dict create]
-    foreach {loop cell instance type gate channel most start points} $breaks {
+    foreach {loop cell instance type gate channel most start points} [concat $breaks $positives] {
         set pieces [netlist::find_mos $netlist $cell $type $gate $channel 1 $most]
         puts "$loop loop: broken at [join $pieces {, }] in $cell (gate $gate)"
         dict set gms $loop [device_sum $instance $type $pieces gm]
-        lassign $channel drain source
-        append elements [string map [list GATE $gate] [break_elements $loop $instance $drain $source]]
+        set nodes [lmap net [list $gate {*}$channel] {chain_node $ports $cells $instance $net}]
+        append elements [break_elements $loop {*}$nodes]
     }
     lassign $pass cell instance type gate channel most
     set pieces [netlist::find_mos $netlist $cell $type $gate $channel 1 $most]
@@ -171,6 +234,9 @@ proc run_bench {} {
             lappend margins ${load}_rail_margin
         }
     }
+    foreach {loop cell instance type gate channel most start points} $positives {
+        append control [peak_control $loop [dict get $gms $loop] xdut.$instance.$gate $start $points]
+    }
     # Each sweep leaves its figures in a plot of its own, so the margins meet as variables.
     append control "\nlet phase_margin_deg = \$[lindex $margins 0]\n"
     foreach margin [lrange $margins 1 end] {
@@ -184,7 +250,7 @@ proc run_bench {} {
 .include [file join $root cells comet_mixer.spice]
 
 vdd vdd 0 {vdd}
-xdut vdd 0 rf lop lon if_out comet_mixer
+xdut $topNets comet_mixer
 .include [file join $root benches ports.inc]
 .param rf_on=0 lo_on=0
 
@@ -230,6 +296,9 @@ $control
     }
     foreach {load target} $railLoads {
         lappend names ${load}_rail_dc_db ${load}_rail_cross_hz ${load}_rail_margin_deg vcc_${load}_v pass_${load}_ma load_${load}_ma
+    }
+    foreach {loop cell instance type gate channel most start points} $positives {
+        lappend names ${loop}_dc_db ${loop}_peak_db ${loop}_peak_hz
     }
     lappend names phase_margin_deg
     set figures [netlist::log_figures $log $names]

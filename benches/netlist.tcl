@@ -81,6 +81,29 @@ proc netlist::instances {paths} {
     return $cells
 }
 
+# PORTS
+# dict cell -> its ports in order
+proc netlist::ports {paths} {
+    set ports [dict create]
+    foreach path $paths {
+        foreach card [cards $path] {
+            set words [regexp -all -inline {\S+} $card]
+            if {[lindex $words 0] ne ".subckt"} {
+                continue
+            }
+            set nets {}
+            foreach word [lrange $words 2 end] {
+                if {[string first = $word] >= 0} {
+                    break
+                }
+                lappend nets $word
+            }
+            dict set ports [lindex $words 1] $nets
+        }
+    }
+    return $ports
+}
+
 # The device at a dotted instance path from the deck's level: {cell-path model nets}
 proc netlist::resolve {cells path} {
     set parts [split [string tolower $path] .]

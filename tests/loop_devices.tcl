@@ -50,3 +50,9 @@ test "loop figures: a missing or garbled figure fails" {
     expect {[catch {netlist::log_figures [file join $root tests cases loop_log_nan.txt] {phase_margin_deg}}]} "a nan passed"
     expect {[catch {netlist::log_figures [file join $root tests cases no_such_log.txt] {}}]} "a missing log passed"
 }
+
+test "loop devices: ports of each subcircuit in order" {
+    set ports [netlist::ports [list $devices]]
+    expect {[dict get $ports amp] eq {vdd vss inp inn out}} "got: $ports"
+    expect {[dict get $ports other] eq {vdd vss}} "got: $ports"
+}
