@@ -1,5 +1,6 @@
 set root [pwd]
 source [file join $root benches netlist.tcl]
+source [file join $root benches deck.tcl]
 
 # LOOP BREAKS
 # loop, cell, instance in comet_mixer, MOS type, gate net, drain and source nets, most pieces
@@ -20,12 +21,6 @@ set positives {
 
 # The rail's loop is run at both ends of its load range (pass device current, A).
 set railLoads {light 1.4e-3 heavy 3.5e-3}
-
-proc write_text {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
 
 # Sum of an operating-point value over every piece of one device
 proc device_sum {instance type pieces value} {
@@ -269,23 +264,7 @@ $control
 .endc
 .end
 "
-    write_text [file join $dir loop.sp] $deck
-
-    set log [file join $dir loop.log]
-    cd $dir
-    set failed [catch {exec ngspice -b loop.sp > $log 2>@1} message]
-    cd $root
-    if {$failed} {
-        error "ngspice failed on loop.sp (see $log): $message"
-    }
-    set handle [open $log]
-    set text [read $handle]
-    close $handle
-    foreach line [split $text \n] {
-        if {[regexp -nocase {error|too small|interrupted|aborted} $line]} {
-            error "loop.sp: $line"
-        }
-    }
+    set log [deck::run $dir loop $deck]
 
     # FIGURES
     set names {}

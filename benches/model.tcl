@@ -1,5 +1,6 @@
 set root [pwd]
 source [file join $root model fit.tcl]
+source [file join $root benches deck.tcl]
 
 set rfLevels {-30 -20 -16 -12}
 set loLevels {-24}
@@ -21,12 +22,6 @@ set collectorSaves {.save @q.xdut.xcore.xq1.qnpn13g2[ic] @q.xdut.xcore.xq2.qnpn1
 .save @q.xdut.xcore.xq3.qnpn13g2[ic] @q.xdut.xcore.xq4.qnpn13g2[ic]}
 
 # DECKS
-proc write_text {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
-
 # The whole chain on transistors, under the conversion bench's ports
 proc chain_deck {title body} {
     global env root
@@ -61,33 +56,12 @@ ndut rf lop lon if_out comet
 "
 }
 
-# One ngspice run in the corner's folder; a non-zero exit or any error line in its log fails it.
+# One ngspice run in the corner's folder (deck::run).
 # CONTROL_SETUP in a deck stands for its one thread and the wrdata format that the readers expect.
 proc simulate {name text} {
-    global dir root
+    global dir
     set setup "set num_threads=1\nset wr_singlescale\nset wr_vecnames\noption numdgt=9"
-    set text [string map [list CONTROL_SETUP $setup] $text]
-    write_text [file join $dir $name.sp] $text
-    set log [file join $dir $name.log]
-    cd $dir
-    set failed [catch {exec ngspice -b $name.sp > $log 2>@1} message]
-    cd $root
-    if {$failed} {
-        error "ngspice failed on $name.sp (see $log): $message"
-    }
-    set handle [open $log]
-    set text [read $handle]
-    close $handle
-    foreach line [split $text \n] {
-        if {[regexp -nocase {error|too small|interrupted|aborted} $line]} {
-            error "$name.sp: $line"
-        }
-        # ngspice only warns of a parameter that the compiled model lacks, and runs without it: a model
-        # compiled before its source last changed would be fitted and compared in silence.
-        if {[regexp -nocase {unrecognized parameter} $line]} {
-            error "$name.sp: $line (make model rebuilds build/model/comet_mixer.osdi)"
-        }
-    }
+    deck::run $dir $name [string map [list CONTROL_SETUP $setup] $text]
 }
 
 # Transient window of one run: dict with time and each named vector
@@ -277,7 +251,7 @@ wrdata tones_[expr {abs($compareTone)}].txt v(rf) v(if_out) idiff
     foreach {name value} $parameters {
         append text [format "%s %.6g\n" $name $value]
     }
-    write_text [file join $dir model_params.txt] $text
+    fileutil::writeFile [file join $dir model_params.txt] $text
     set card "comet_mixer"
     foreach {name value} $parameters {
         append card [format " %s=%.6g" $name $value]
@@ -328,12 +302,12 @@ wrdata model_tones.txt v(if_out)
     foreach level $sweepLevels gain $gains {
         append text [format "%d %.4f\n" $level $gain]
     }
-    write_text [file join $dir model_sweep.txt] $text
+    fileutil::writeFile [file join $dir model_sweep.txt] $text
     set text "# pin_dbm gain_db\n"
     foreach level {-30 -16} gain $chainGains {
         append text [format "%d %.4f\n" $level $gain]
     }
-    write_text [file join $dir chain_points.txt] $text
+    fileutil::writeFile [file join $dir chain_points.txt] $text
 
     puts "Fitted at $env(SIGNOFF_CORNER) from transistor runs of the chain (mixer_core extracted):"
     foreach {name value} $parameters {

@@ -1,3 +1,5 @@
+package require fileutil
+
 namespace eval netlist {}
 
 # CARDS
@@ -6,9 +8,7 @@ proc netlist::cards {path} {
     if {![file readable $path]} {
         error "cannot read $path"
     }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
+    set text [fileutil::cat $path]
     set cards {}
     foreach line [split $text \n] {
         regsub {\s+\$.*$} $line {} line
@@ -169,9 +169,7 @@ proc netlist::log_figures {path wanted} {
     if {![file readable $path]} {
         error "cannot read $path"
     }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
+    set text [fileutil::cat $path]
 
     set figures [dict create]
     foreach line [split $text \n] {

@@ -1,4 +1,5 @@
 #!/usr/bin/env tclsh
+package require fileutil
 
 source [file join [file dirname [info script]] netlist.tcl]
 
@@ -13,9 +14,7 @@ proc contributors::read_raw {path} {
     if {![file readable $path]} {
         error "cannot read $path"
     }
-    set handle [open $path]
-    set lines [split [read $handle] \n]
-    close $handle
+    set lines [split [fileutil::cat $path] \n]
 
     set count -1
     set points -1

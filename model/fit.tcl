@@ -1,3 +1,4 @@
+package require fileutil
 package require math::optimize
 package require math::statistics
 
@@ -9,9 +10,7 @@ proc fit::read_columns {path names {least 8}} {
     if {![file readable $path]} {
         error "no run output $path"
     }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
+    set text [fileutil::cat $path]
     set lines [lsearch -all -inline -not -regexp [split $text \n] {^\s*$}]
     if {[llength $lines] == 0} {
         error "$path is empty"

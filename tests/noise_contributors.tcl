@@ -73,13 +73,20 @@ test "netlist reader joins continuations and refuses a broken card" {
     file delete -force $folder
 }
 
-test "noise contributors: bench entry prints the ranked devices" {
-    set folder [file join $root build tests noise_contributors]
+# A fresh run folder under build/tests holding both states' raw files
+proc states_folder {name} {
+    global root
+    set folder [file join $root build tests $name]
     file delete -force $folder
     file mkdir $folder
     foreach state {a b} {
         file copy [case noise_state_$state.txt] [file join $folder noise_state_$state.raw]
     }
+    return $folder
+}
+
+test "noise contributors: bench entry prints the ranked devices" {
+    set folder [states_folder noise_contributors]
     file copy [case noise_deck.sp] [file join $folder run.sp]
     set output [exec env SIGNOFF_DIR=$folder SIGNOFF_NETLIST=[case noise_cells.spice] \
         tclsh [file join $root benches noise_contributors.tcl]]
@@ -115,12 +122,7 @@ test "noise contributors: the bench entry fails without its files" {
 }
 
 test "noise contributors: the bench entry fails without the run's deck" {
-    set folder [file join $root build tests noise_no_deck]
-    file delete -force $folder
-    file mkdir $folder
-    foreach state {a b} {
-        file copy [case noise_state_$state.txt] [file join $folder noise_state_$state.raw]
-    }
+    set folder [states_folder noise_no_deck]
     set refused [catch {exec env SIGNOFF_DIR=$folder SIGNOFF_NETLIST=[case noise_cells.spice] \
         tclsh [file join $root benches noise_contributors.tcl]} message]
     file delete -force $folder

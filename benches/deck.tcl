@@ -1,0 +1,37 @@
+package require fileutil
+
+namespace eval deck {}
+
+# TEXT OF A FILE
+proc deck::text {path} {
+    if {![file readable $path]} {
+        error "cannot read $path"
+    }
+    return [fileutil::cat $path]
+}
+
+# ONE NGSPICE RUN
+# Writes NAME.sp in dir and runs it from there, so that its wrdata files land beside it, into NAME.log. A non-zero exit or any error line in the
+# log fails the run. ngspice only warns of a parameter that a compiled model lacks and runs without
+# it, so a model compiled before its source last changed would pass in silence: that warning fails
+# it as well. Returns the log's path.
+proc deck::run {dir name text} {
+    fileutil::writeFile [file join $dir $name.sp] $text
+    set log [file join $dir $name.log]
+    set here [pwd]
+    cd $dir
+    set failed [catch {exec ngspice -b $name.sp > $log 2>@1} message]
+    cd $here
+    if {$failed} {
+        error "ngspice failed on $name.sp (see $log): $message"
+    }
+    foreach line [split [text $log] \n] {
+        if {[regexp -nocase {error|too small|interrupted|aborted} $line]} {
+            error "$name.sp: $line"
+        }
+        if {[regexp -nocase {unrecognized parameter} $line]} {
+            error "$name.sp: $line (make model rebuilds build/model/comet_mixer.osdi)"
+        }
+    }
+    return $log
+}
