@@ -64,10 +64,25 @@ proc simulate {name text} {
     deck::run $dir $name [string map [list CONTROL_SETUP $setup] $text]
 }
 
-# Transient window of one run: dict with time and each named vector
-proc window {name vectors} {
-    global dir
-    return [fit::read_columns [file join $dir $name.txt] [list time {*}$vectors] 100]
+# Transient window of one run, the last whole IF periods cut exactly: dict with time and each named
+# vector. ngspice saves its first point up to a step after the start time, which at 4 ps steps is
+# 0.02 of an RF period, so every run starts saving 0.1 ns ahead of its window.
+proc window {name vectors periods} {
+    global dir ifFrequency
+    set columns [fit::read_columns [file join $dir $name.txt] [list time {*}$vectors] 100]
+    set times [dict get $columns time]
+    set stop [lindex $times end]
+    set start [expr {$stop - $periods/$ifFrequency}]
+    if {[lindex $times 0] > $start} {
+        error "$name.txt starts at [lindex $times 0] s, after its window's start at $start s"
+    }
+    set cut [dict create]
+    foreach vector $vectors {
+        lassign [fit::slice $times [dict get $columns $vector] $start $stop] sliceTimes sliceValues
+        dict set cut $vector $sliceValues
+    }
+    dict set cut time $sliceTimes
+    return $cut
 }
 
 proc fourier_of {columns vector frequency} {
@@ -135,7 +150,7 @@ iqp xdut.ifp 0 dc 0 sin(0 {idrive/2} 100meg)
 iqn xdut.ifn 0 dc 0 sin(0 {-idrive/2} 100meg)
 
 * Two IF periods after 20 ns of settling
-.tran 10p 40n 20n 20p
+.tran 10p 40n 19.9n 20p
 .save v(if_out)
 
 .control
@@ -143,7 +158,7 @@ CONTROL_SETUP
 $control.endc"]
     set swings {}
     foreach index {1 2 3 4 5} {
-        lappend swings [fourier_of [window if_swing_$index {v(if_out)}] v(if_out) $ifFrequency]
+        lappend swings [fourier_of [window if_swing_$index {v(if_out)} 2] v(if_out) $ifFrequency]
     }
     # Past the limit the swing may even fall as the output level moves, so only the two smallest
     # drives, both linear, show that each drive took.
@@ -156,16 +171,16 @@ $control.endc"]
     # within 0.1% of its value after 30 ns, and take steps of 4 ps, as the two-tone runs do, which
     # halves their time.
     set control ""
-    set runs [list [list rf $rfSmall $loNominal 30n 40n 2p]]
+    set runs [list [list rf $rfSmall $loNominal 29.9n 40n 2p]]
     foreach level [lrange $rfLevels 1 end] {
-        lappend runs [list rf $level $loNominal 15n 25n 4p]
+        lappend runs [list rf $level $loNominal 14.9n 25n 4p]
     }
     foreach level $loLevels {
-        lappend runs [list lo $rfSmall $level 15n 25n 4p]
+        lappend runs [list lo $rfSmall $level 14.9n 25n 4p]
     }
     foreach run $runs {
-        lassign $run kind rfLevel loLevel settling stop step
-        append control "alterparam prf=$rfLevel\nalterparam plo=$loLevel\nreset\ntran 1p $stop $settling $step\n"
+        lassign $run kind rfLevel loLevel saving stop step
+        append control "alterparam prf=$rfLevel\nalterparam plo=$loLevel\nreset\ntran 1p $stop $saving $step\n"
         append control "let idiff = $collectorCurrent\n"
         append control "wrdata ${kind}_[expr {abs($kind eq "rf" ? $rfLevel : $loLevel)}].txt v(rf) v(lop) v(lon) v(if_out) idiff\n"
     }
@@ -181,7 +196,7 @@ $control.endc"]
     set rfPin {}
     set rfCurrent {}
     foreach level $rfLevels {
-        set columns [window rf_[expr {abs($level)}] $vectors]
+        set columns [window rf_[expr {abs($level)}] $vectors 1]
         lappend rfPin [fourier_of $columns v(rf) $rfFrequency]
         lappend rfCurrent [fourier_of $columns idiff $ifFrequency]
         if {$level == $rfSmall} {
@@ -193,7 +208,7 @@ $control.endc"]
     set loPin {}
     set loCurrent {}
     foreach level [list {*}$loLevels $loNominal] {
-        set columns [expr {$level == $loNominal ? $nominal : [window lo_[expr {abs($level)}] $vectors]}]
+        set columns [expr {$level == $loNominal ? $nominal : [window lo_[expr {abs($level)}] $vectors 1]}]
         set drive [lmap p [dict get $columns v(lop)] n [dict get $columns v(lon)] {expr {$p - $n}}]
         lappend loPin [fit::amplitude [dict get $columns time] $drive $loFrequency]
         lappend loCurrent [fourier_of $columns idiff $ifFrequency]
@@ -263,7 +278,7 @@ wrdata tones_[expr {abs($compareTone)}].txt v(rf) v(if_out) idiff
         append control "alterparam prf=$level\nreset\nrun\nwrdata sweep_[expr {abs($level)}].txt v(rf) v(if_out)\n"
     }
     simulate sweep [model_deck "model chain, RF level sweep" $card ".param prf=-40
-.tran 1p 40n 30n 2p
+.tran 1p 40n 29.9n 2p
 
 .control
 PRE_OSDI
@@ -272,12 +287,12 @@ $control.endc"]
 
     set gains {}
     foreach level $sweepLevels {
-        set columns [window sweep_[expr {abs($level)}] {v(rf) v(if_out)}]
+        set columns [window sweep_[expr {abs($level)}] {v(rf) v(if_out)} 1]
         lappend gains [expr {20*log10([fourier_of $columns v(if_out) $ifFrequency]/[fourier_of $columns v(rf) $rfFrequency])}]
     }
     set chainGains {}
     foreach {run saved} [list rf_30 $vectors rf_16 $vectors] {
-        set columns [window $run $saved]
+        set columns [window $run $saved 1]
         lappend chainGains [expr {20*log10([fourier_of $columns v(if_out) $ifFrequency]/[fourier_of $columns v(rf) $rfFrequency])}]
     }
     set p1db [fit::p1db $sweepLevels $gains]

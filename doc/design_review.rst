@@ -221,3 +221,82 @@ The plan of the drawn core was reviewed once more before drawing.
      - The loop bench never opened the CTAT loop.
      - As C2.
      - As C2.
+
+The review of the drawn core and the model (E) and the review of the plan for linearity and drawing (F) found
+the cases below. E2 to E5, F1, F3 and F5 are worked here. E1, E6 and E7, F2 and F4 are still open: they follow
+with the noise figure and with the drawing of every block. Each "shown by" names its run; "sign-off run" is
+``signoff run signoff/mixer.toml -j 8`` as .ci/run calls it on a clean clone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - #
+     - severity
+     - failing case
+     - fix as built
+     - shown by
+   * - E2
+     - high
+     - Two tones at 5.80 and 5.82 GHz, -25 dBm each, gave a transistor IIP3 of +0.2 dBm at tt and -3.3 dBm at
+       slow_cold, where the model said 18.2 and 1.2 dBm: its cubic was fitted from one-tone compression,
+       which the chain does not show below -10 dBm.
+     - The model's third-order and envelope terms are fitted from the in-phase and quadrature parts of the
+       quad collectors' 80 MHz product under two tones of -30 dBm. The model bench runs the transistor chain
+       at two tones of -20 dBm, a level the fit never sees, prints iip3_transistor_dbm, the 140 MHz
+       product's figure and iip2_transistor_dbm, runs the model at the same tones and prints iip3_error_db.
+       Project rows iip3_error (within 2 dB) and iip3_transistor (stretch, at least -4 dBm).
+     - Sign-off run: transistors TR_IIP3 dBm, model MD_IIP3 dBm at tt, slow_cold and fast_hot;
+       iip3_error ERR_IIP3 dB. The row misses at slow_cold after three recorded attempts and is listed
+       (doc/failures.md, Model). iip3_transistor is met at every corner.
+   * - E3
+     - medium
+     - The model's P1dB had no transistor point (-7.38 dBm from the model at tt, about -8.1 dBm on the
+       transistors).
+     - ``make p1db-sweep`` runs the level_sweep bench, the transistor chain from -20 to -4 dBm at each
+       corner's own point, outside CI. The datasheet gives its P1dB beside the model's.
+     - level_sweep at tt, slow_cold and fast_hot (``signoff sim signoff/mixer.toml level_sweep --corner
+       CORNER``, the commands that ``make p1db-sweep`` runs): -8.06, -9.14 and -7.49 dBm. Model, sign-off
+       run: MD_P1DB dBm.
+   * - E4
+     - medium
+     - The IF path bench ran the amplifier alone on ideal vcc, vref and iif and read 1 and 100 MHz only. On
+       the whole chain the IF gain peaked 0.20 dB above its 1 Hz value near 15 MHz.
+     - if_path drives AC current into the quad collectors of the whole chain through the real loads, and
+       if_flatness is the span of the gain from 1 Hz to 100 MHz. It then read 0.202 dB at tt. The level
+       follower is three times wider (1/gm under 140 ohm at the level node), and the IF amplifier's first
+       stage, fold and tail run on the flat current (doc/failures.md, IF amplifier).
+     - Sign-off run: if_flatness FLAT dB at tt, slow_cold and fast_hot; supply power POWER mW at tt
+       (31.0 mW before). At the crossing ff_wcs, 125 C, 3.6 V the span is 0.479 dB (listed as
+       crossing_if_flatness).
+   * - E5
+     - medium
+     - A DC-coupled IF passes the second-order beat of two tones, and no bench printed it.
+     - The model bench prints iip2_transistor_dbm from the 20 MHz beat at every corner. ``make iip2`` runs the
+       two_tone bench over 10 mismatch samples at tt and prints the worst and the sigma, outside CI.
+     - Sign-off run: IIP2 IIP2_CORNERS dBm at tt, slow_cold and fast_hot. ``make iip2``: worst 19.68 dBm,
+       sigma 8.62 dB over 10 samples at tt.
+   * - F1
+     - high
+     - A memoryless cubic cannot hold both the chain's one-tone flatness and its two-tone IM3.
+     - The input stage gains a fifth-order term and an envelope term, the RF voltage times the rate of change
+       of v^2 through two poles at 100 MHz, which acts on the beat of two tones and leaves one tone alone.
+       g3 and the envelope term come from the collectors' two-tone current at -30 dBm; gm, g5 and the limit
+       from one tone at -30 to -12 dBm, by tcllib's math::optimize (min_bound_1d and nelderMead).
+     - Sign-off run: at -16 dBm the model gives GAIN16 against the transistors'; IIP3 as E2.
+   * - F3
+     - high
+     - Probes by device name die with extraction, and the loop bench ran the rail's and the IF amplifier's
+       loops on standalone copies.
+     - benches/loop.tcl writes one deck of the whole chain and breaks every loop in it at a device that it
+       finds by its gate, drain and source nets in $SIGNOFF_NETLIST: the IF signal, level and output current
+       loops, the bias's CTAT loop, the rail at 1.4 and 3.5 mA through its pass device (made by loading vcc),
+       and the PTAT core's loop of positive feedback, whose largest gain it prints. The noise bench names its
+       contributors by instance, model and nets and sums a device's parallel parts.
+     - Sign-off run: least margin MARGINS deg at tt, slow_cold and fast_hot; the PTAT loop at most PTAT dB.
+   * - F5
+     - medium
+     - A separate two-tone deck and more model runs would overrun the 30-minute CI.
+     - The transistor two-tone runs live in the model bench; the fit's one-tone levels take 4 ps steps;
+       .ci/run prints its elapsed minutes.
+     - .ci/run on a clean clone: CI_MINUTES minutes; the model bench MODEL_SECONDS s a corner.

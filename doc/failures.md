@@ -135,6 +135,19 @@ Figures name the run that gave them; "sandbox" means a plain ngspice deck run ou
   crossings` read 0.263 dB at ff_wcs, 125 C, 3.6 V, 0.223 dB at 3.0 V and 0.207 dB at ss_bcs, -40 C, 3.0 V,
   against 0.2 dB, with the response peaking at 100 MHz. Moving XCC either way made it worse (0.34 dB at best).
   Not mended; listed as crossing_if_flatness.
+- **On the whole chain the IF gain peaked 0.202 dB above its 1 Hz value near 15 MHz at tt.** The if_path
+  bench now drives the quad collectors through the real loads and takes the span from 1 Hz to 100 MHz, and
+  at tt it read 0.2019 dB against 0.2 dB (`signoff sim signoff/mixer.toml if_path --corner tt`). Between the
+  level loop's crossing and the corner of XCLL the level node is the follower's 1/gm, about 380 ohm, and
+  R2P's signal current through it adds in phase near 15 MHz. Widening the follower and its sink threefold
+  (1.2 mA, 1/gm under 140 ohm) alone gave 0.072 dB at tt but 0.406 dB at slow_cold and 0.216 dB at fast_hot,
+  peaking at 95 MHz: on the bias's PTAT current the first stage's current doubles from -40 to 125 C and moves
+  the 100 MHz gain. With the first stage, the fold and the tail on the flat vref/20 kohm current as well, the
+  span is 0.069, 0.114 and 0.076 dB at tt, slow_cold and fast_hot (if_path at each corner). The supply power
+  rises from 31.0 to 33.9 mW at tt (power bench). At the crossing ff_wcs, 125 C, 3.6 V the span grows from
+  0.328 to 0.479 dB, the lowest gain now 0.41 dB under the 1 Hz value (`signoff sim crossings/crossings.toml
+  if_path --corner ff_wcs --at vdd=3.6 --at temp=125`, before and after); that stays listed as
+  crossing_if_flatness.
 
 ## Benches
 
@@ -161,6 +174,12 @@ Figures name the run that gave them; "sandbox" means a plain ngspice deck run ou
   the NMOS side of ctat_follow has a slightly negative DC conductance there. The phase at the crossing is now
   brought into -360 to 0 degrees before the margin is taken. The cause of the sign change is not known; a
   2 uA, 20 ns kick into ctat_follow at fast_hot, 3.6 V settles within 200 ns (sandbox).
+- **The first break of the PTAT core's loop voided the loop bench's operating point.** The break's
+  current sources ran from XPcore1's drain to xdut.xbias.vdd, and a block's port is no node of its own in
+  ngspice: the name made a new node with nothing else on it, the operating point failed ('timestep too
+  small') and every loop read no current. The bench now follows a port out through comet_mixer to the net it
+  meets there (vdd at the deck). The PTAT loop then reads -9.96 dB at DC and no higher anywhere up to
+  10 GHz (`signoff sim signoff/mixer.toml loop --corner tt`), near 1/(1 + ln 8) for a core of eight units.
 - **The first isolation_floor run was voided.** `if $curplot eq ...` is no string compare in ngspice. The deck
   checks the point count instead.
 - **The isolation bench's LO reading has a floor of about 0.15 uV (117 dB).** Its mean counts both ends of the
@@ -227,6 +246,19 @@ Figures name the run that gave them; "sandbox" means a plain ngspice deck run ou
   collector currents sat in a braced Tcl string with escaped brackets, so ngspice saved nothing under
   those names, and `let` took each device's last value. third_order_fit refused the run (a product 1.35
   times the tone). The brackets are no longer escaped.
+- **After the merge the model bench fitted a model compiled from the old source.** build/model held the
+  OpenVAF output of the model before its fifth-order and envelope terms, and ngspice only warned
+  'unrecognized parameter (g5) - ignored' and ran without them, so the model's P1dB read -11.87 dBm at tt
+  against -8.06 dBm on the transistors. The model bench now fails on that warning; `make model` rebuilt it,
+  and the same fit gives -8.67 dBm.
+- **With 4 ps steps the p1db fault's model run stopped at tt.** The fit's one-tone levels moved from 2 to 4 ps
+  steps to shorten the bench, and a clean clone's CI then voided the injection_ten_units fault: ngspice saved
+  the first point of a level run up to a step after its start, so the window held 57.978 periods of 5.8 GHz,
+  which the Fourier reader refuses. Unfaulted runs had passed at all three corners. Every window of the bench
+  is now cut to exactly its last whole IF periods, and the runs save from 0.1 ns ahead of it. The fault's
+  model P1dB then reads -24.2, -25.2 and -18.1 dBm at tt, slow_cold and fast_hot (the bench on a patched copy,
+  `signoff sim signoff/mixer.toml model --corner CORNER`), and the unfaulted figures move by at most 0.03 dB
+  (iip3_error +1.22 dB at tt against +1.25 dB).
 - **iip3_error misses at slow_cold.** The model's input stage carries the fifth-order term and an envelope
   term (v d(envelope)/dt, the envelope being v^2 through two poles at 100 MHz). g3 comes from the in-phase
   part of the collectors' 80 MHz product at -30 dBm a tone and the envelope term from its quadrature part,
@@ -256,6 +288,19 @@ Figures name the run that gave them; "sandbox" means a plain ngspice deck run ou
   levels: at slow_cold its quadrature part grows 7.5 times for 10 dB, against 10 for a cubic, and its
   in-phase part changes sign. At if_out the figure is then the small difference of two large products, so an
   error of 30% in either moves it by several dB. The row stays open (signoff/pending).
+
+  The tables above were run before the IF amplifier's first stage moved to the flat current (IF amplifier,
+  above). With it, and with the fit's one-tone levels at 4 ps steps, the kept model gives
+  (`signoff sim signoff/mixer.toml model --corner CORNER`):
+
+  | corner    | transistors | model     | iip3_error | collectors alone |
+  |-----------|-------------|-----------|------------|------------------|
+  | tt        | 2.16 dBm    | 3.40 dBm  | +1.25 dB   | -0.77 dBm        |
+  | slow_cold | -1.63 dBm   | -5.52 dBm | -3.89 dB   | -4.01 dBm        |
+  | fast_hot  | 1.21 dBm    | 2.80 dBm  | +1.59 dB   | 3.51 dBm         |
+
+  The input stage is unchanged, and the transistors' figure at if_out moved with the IF amplifier's own
+  products, which the model does not hold.
 
 ## Datasheet
 
