@@ -148,6 +148,28 @@ Figures name the run that gave them; "sandbox" means a plain ngspice deck run ou
   0.328 to 0.479 dB, the lowest gain now 0.41 dB under the 1 Hz value (`signoff sim crossings/crossings.toml
   if_path --corner ff_wcs --at vdd=3.6 --at temp=125`, before and after); that stays listed as
   crossing_if_flatness.
+- **Away from each corner's own point the IF path is not flat.** The if_flatness row ran at the corners' own
+  supply and temperature only, while the gain row runs every corner at 3.0, 3.3 and 3.6 V and -40, 27 and
+  125 C. Over 3.0 and 3.6 V and the three temperatures (`signoff sim signoff/mixer.toml if_path --corner
+  slow_cold,tt,fast_hot --at temp=-40,27,125 --at vdd=3.0,3.6 -j 8`) the span reaches 0.685 dB at
+  slow_cold, 125 C, 3.6 V and misses at 8 of 18 points. There the amplifier itself falls 1.07 dB from 1 to
+  100 MHz while the collector voltage rises 0.38 dB (sandbox, the same point): on the flat current its
+  first stage loses bandwidth hot. Before the mend above the worst was 0.58 dB (slow_cold, -40 C, 3.6 V),
+  with 10 of the 12 points at -40 and 125 C over 0.2 dB. Three bias mixes of the first stage, each over
+  the same 18 points in a scratch copy:
+
+  | first stage | worst span | where | points over 0.2 dB |
+  |---|---|---|---|
+  | tail half on the flat current, half on the PTAT current | 0.353 dB | slow_cold, 125 C, 3.6 V | 8 |
+  | tail on the PTAT current, fold on the flat current | 0.599 dB | slow_cold, -40 C, 3.6 V | 11 |
+  | tail on the flat current, fold on the PTAT current | 0.866 dB | slow_cold, 125 C, 3.6 V | 12 |
+
+  None holds 0.2 dB at every point: slow corners droop at 100 MHz and fast ones peak, so the closed loop
+  needs more bandwidth than this amplifier has. The half-and-half tail has the smallest worst case, but it
+  misses at slow_cold's and fast_hot's own points (0.311 and 0.273 dB), where the kept circuit meets 0.2 dB,
+  and it was not carried through the other rows, so the kept circuit stays. The row now runs at every supply and temperature that the
+  gain row runs, and the miss is listed (signoff/pending); the IF amplifier with gate inputs that the noise
+  figure asks for is to take it up.
 
 ## Benches
 
