@@ -246,8 +246,8 @@ with the noise figure and with the drawing of every block. Each "shown by" names
        at two tones of -20 dBm, a level the fit never sees, prints iip3_transistor_dbm, the 140 MHz
        product's figure and iip2_transistor_dbm, runs the model at the same tones and prints iip3_error_db.
        Project rows iip3_error (within 2 dB) and iip3_transistor (stretch, at least -4 dBm).
-     - Sign-off run: transistors TR_IIP3 dBm, model MD_IIP3 dBm at tt, slow_cold and fast_hot;
-       iip3_error ERR_IIP3 dB. The row misses at slow_cold after three recorded attempts and is listed
+     - Sign-off run: transistors 2.16, -1.63 and 1.21 dBm, model 3.38, -5.52 and 2.82 dBm at tt,
+       slow_cold and fast_hot; iip3_error +1.22, -3.89 and +1.61 dB. The row misses at slow_cold after three recorded attempts and is listed
        (doc/failures.md, Model). iip3_transistor is met at every corner.
    * - E3
      - medium
@@ -257,7 +257,7 @@ with the noise figure and with the drawing of every block. Each "shown by" names
        corner's own point, outside CI. The datasheet gives its P1dB beside the model's.
      - level_sweep at tt, slow_cold and fast_hot (``signoff sim signoff/mixer.toml level_sweep --corner
        CORNER``, the commands that ``make p1db-sweep`` runs): -8.06, -9.14 and -7.49 dBm. Model, sign-off
-       run: MD_P1DB dBm.
+       run: -8.68, -7.74 and -9.04 dBm.
    * - E4
      - medium
      - The IF path bench ran the amplifier alone on ideal vcc, vref and iif and read 1 and 100 MHz only. On
@@ -266,15 +266,16 @@ with the noise figure and with the drawing of every block. Each "shown by" names
        if_flatness is the span of the gain from 1 Hz to 100 MHz. It then read 0.202 dB at tt. The level
        follower is three times wider (1/gm under 140 ohm at the level node), and the IF amplifier's first
        stage, fold and tail run on the flat current (doc/failures.md, IF amplifier).
-     - Sign-off run: if_flatness FLAT dB at tt, slow_cold and fast_hot; supply power POWER mW at tt
-       (31.0 mW before). At the crossing ff_wcs, 125 C, 3.6 V the span is 0.479 dB (listed as
-       crossing_if_flatness).
+     - Sign-off run: if_flatness 0.069, 0.114 and 0.076 dB at the corners' own points; supply power
+       33.9 mW at tt (31.0 mW before). The row now runs at every supply and temperature of the gain row and
+       misses at 12 of 27 points (0.685 dB at slow_cold, 125 C, 3.6 V), after three recorded attempts;
+       listed. At the crossing ff_wcs, 125 C, 3.6 V the span is 0.479 dB (listed as crossing_if_flatness).
    * - E5
      - medium
      - A DC-coupled IF passes the second-order beat of two tones, and no bench printed it.
      - The model bench prints iip2_transistor_dbm from the 20 MHz beat at every corner. ``make iip2`` runs the
        two_tone bench over 10 mismatch samples at tt and prints the worst and the sigma, outside CI.
-     - Sign-off run: IIP2 IIP2_CORNERS dBm at tt, slow_cold and fast_hot. ``make iip2``: worst 19.68 dBm,
+     - Sign-off run: IIP2 30.1, 33.6 and 25.8 dBm at tt, slow_cold and fast_hot. ``make iip2``: worst 19.68 dBm,
        sigma 8.62 dB over 10 samples at tt.
    * - F1
      - high
@@ -283,7 +284,9 @@ with the noise figure and with the drawing of every block. Each "shown by" names
        of v^2 through two poles at 100 MHz, which acts on the beat of two tones and leaves one tone alone.
        g3 and the envelope term come from the collectors' two-tone current at -30 dBm; gm, g5 and the limit
        from one tone at -30 to -12 dBm, by tcllib's math::optimize (min_bound_1d and nelderMead).
-     - Sign-off run: at -16 dBm the model gives GAIN16 against the transistors'; IIP3 as E2.
+     - Sign-off run: at -16 dBm the model gives 19.37, 19.61 and 19.02 dB against the transistors' 19.38,
+       19.63 and 19.03 dB at tt, slow_cold and fast_hot; model_agreement -0.024 dB at every corner. IIP3 as E2;
+       P1dB as E3.
    * - F3
      - high
      - Probes by device name die with extraction, and the loop bench ran the rail's and the IF amplifier's
@@ -293,10 +296,13 @@ with the noise figure and with the drawing of every block. Each "shown by" names
        loops, the bias's CTAT loop, the rail at 1.4 and 3.5 mA through its pass device (made by loading vcc),
        and the PTAT core's loop of positive feedback, whose largest gain it prints. The noise bench names its
        contributors by instance, model and nets and sums a device's parallel parts.
-     - Sign-off run: least margin MARGINS deg at tt, slow_cold and fast_hot; the PTAT loop at most PTAT dB.
+     - Sign-off run: least margin 57.1, 58.5 and 56.6 deg at tt, slow_cold and fast_hot (IF signal loop);
+       the PTAT loop's largest gain -9.96, -9.94 and -10.00 dB, at DC. Noise contributors printed as instance,
+       model and nets at every corner.
    * - F5
      - medium
      - A separate two-tone deck and more model runs would overrun the 30-minute CI.
      - The transistor two-tone runs live in the model bench; the fit's one-tone levels take 4 ps steps;
        .ci/run prints its elapsed minutes.
-     - .ci/run on a clean clone: CI_MINUTES minutes; the model bench MODEL_SECONDS s a corner.
+     - .ci/run on a clean clone: 22 minutes on 8 cores (about 29 before); the model bench 287, 399 and
+       341 s at tt, slow_cold and fast_hot within it.

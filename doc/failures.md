@@ -279,8 +279,9 @@ Figures name the run that gave them; "sandbox" means a plain ngspice deck run ou
   which the Fourier reader refuses. Unfaulted runs had passed at all three corners. Every window of the bench
   is now cut to exactly its last whole IF periods, and the runs save from 0.1 ns ahead of it. The fault's
   model P1dB then reads -24.2, -25.2 and -18.1 dBm at tt, slow_cold and fast_hot (the bench on a patched copy,
-  `signoff sim signoff/mixer.toml model --corner CORNER`), and the unfaulted figures move by at most 0.03 dB
-  (iip3_error +1.22 dB at tt against +1.25 dB).
+  `signoff sim signoff/mixer.toml model --corner CORNER`), and the unfaulted figures move a little: iip3_error by 0.03 dB
+  at most (+1.22 dB at tt against +1.25 dB), model_agreement from +0.009 to -0.024 dB at tt, and the model's
+  P1dB by up to 0.11 dB (fast_hot, -9.04 against -9.15 dBm).
 - **iip3_error misses at slow_cold.** The model's input stage carries the fifth-order term and an envelope
   term (v d(envelope)/dt, the envelope being v^2 through two poles at 100 MHz). g3 comes from the in-phase
   part of the collectors' 80 MHz product at -30 dBm a tone and the envelope term from its quadrature part,

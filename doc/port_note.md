@@ -103,11 +103,13 @@ The output level is the bias's vref (1.30 V). It passes a 100 kohm, 9.6 pF filte
 small follower loop copies it onto the return of the p-side gain resistor, so no current enters the gain
 network and the filter keeps vref's noise off the IF. An earlier level path injected a scaled copy of vref's
 current into the gain network, and it set most of the output noise. The output now sits at 1.297 V at tt,
-27 C, and its sigma over 10 mismatch samples is 11.2 to 11.7 mV over the corners (level bench), against the
+27 C, and its sigma over 10 mismatch samples is 11.3 to 11.8 mV over the corners (level bench), against the
 project's 10 mV.
 
-The IF gain is -0.015 dB and its droop at 100 MHz is 0.07 dB at tt, 0.12 dB at worst (if_path bench,
-schematic). A block run of the amplifier alone at 3.0 V (sandbox, schematic) compresses 0.11 dB at 1.0 V peak
+On the whole chain, from a current at the quad collectors, the IF gain is -0.018 dB and the span of the IF
+path from 1 Hz to 100 MHz is 0.069 dB at tt and 0.114 dB at worst over the corners' own points, but 0.685 dB at
+slow_cold, 125 C (if_path bench, sign-off run). The first stage, fold and tail run on the flat vref/20 kohm
+current and the level follower is wide, which mended a 0.2 dB peak near 15 MHz at tt. A block run of the amplifier alone at 3.0 V (sandbox, schematic) compresses 0.11 dB at 1.0 V peak
 and 100 MHz at tt and fast_hot, and 0.48 dB at slow_cold.
 
 ## LO buffer
@@ -126,26 +128,26 @@ against a square LO.
 ## Figures
 
 The original's figures are the article's measurements (Section 3, LO -9 dBm, IF 100 MHz). Ours come from
-one run, `signoff run signoff/mixer.toml -j 6 --out build/full-mixer2`, in which mixer_core is simulated from
+one run of `.ci/run` on a clean clone (`signoff run signoff/mixer.toml -j 8`), in which mixer_core is simulated from
 its extracted layout (capacitance only) and the bias, rail, LO buffer and IF amplifier are schematics. The
 sign-off table labels these figures "schematic", because not every block is extracted. P1dB and IIP3 come
-from the Verilog-A model fitted at each corner by the model bench (`signoff sim signoff/mixer.toml model`),
-which also runs the transistor chain with two tones.
+from the Verilog-A model that the same run fitted at each corner with its model bench, which also runs the
+transistor chain with two tones.
 
 | figure | original, 0.8 um SiGe | comet-mixer | bench and point |
 |---|---|---|---|
 | RF and IF | 5.7 GHz to 100 MHz (also 2.4 and 5.2 GHz) | 5.8 GHz to 100 MHz | |
-| conversion gain | 25 dB at 5.7 GHz | 19.46 dB, 18.18 to 20.28 dB over all points | conversion, tt, 27 C, 3.3 V, and the gain row |
+| conversion gain | 25 dB at 5.7 GHz | 19.48 dB, 17.83 to 20.37 dB over all points | conversion, tt, 27 C, 3.3 V, and the gain row |
 | S11 | below -18 dB, DC to 20 GHz | -14.80 dB (highest over 5.0 to 6.5 GHz), -13.11 dB at the worst point | s11, tt, 27 C, and slow_cold, 125 C, 3.0 V |
-| input P1dB | -14 dBm | -8.9 dBm, -10.3 dBm at the worst corner (model) | model, tt and slow_cold |
-| IIP3 | -6 dBm | 1.9 dBm, 0.8 dBm at the worst corner (transistors); model 3.5 and -5.5 dBm | model, tt and slow_cold, two tones of -20 dBm |
-| SSB noise figure | not given | 16.6 dB (estimate), 15.7 to 18.0 dB over corners | noise, tt, 27 C, 3.3 V, quad frozen in each state |
+| input P1dB | -14 dBm | -8.7 dBm, -9.0 dBm at the worst corner (model); -8.1 and -9.1 dBm on the transistors (level sweep) | model, tt and fast_hot; level_sweep, tt and slow_cold |
+| IIP3 | -6 dBm | 2.2 dBm, -1.6 dBm at the worst corner (transistors); model 3.4 and -5.5 dBm | model, tt and slow_cold, two tones of -20 dBm |
+| SSB noise figure | not given | 16.6 dB (estimate), 15.45 to 18.17 dB over corners | noise, tt, 27 C, 3.3 V, quad frozen in each state |
 | LO-RF isolation | 47 dB at 5.7 GHz | 69.4 dB, 67.8 dB at the worst corner | isolation, worst of 10 mismatch samples, tt and fast_hot |
 | supply | 3.3 V | 3.0 to 3.6 V | |
-| power | not given | 31.0 mW | power, tt, 27 C, 3.3 V, LO on, RF off |
+| power | not given | 33.9 mW | power, tt, 27 C, 3.3 V, LO on, RF off |
 | LO level | -9 dBm | -9 dBm (-12 dBm a side) | |
 
-The gain falls by about 1 dB from -40 to 125 C at every corner and supply, and moves by less than 0.03 dB with
+The gain falls by 1.2 to 1.7 dB from -40 to 125 C at each corner (3.3 V), and moves by less than 0.04 dB with
 the supply (doc/gain_temperature.png). Our P1dB is set by the IF amplifier's output swing, not by the input
 stage. The transistor chain's IIP3 comes from two tones of -20 dBm at 5.80 and 5.82 GHz, and the model
 holds it within 2 dB at tt and fast_hot but not at slow_cold.
