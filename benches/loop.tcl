@@ -202,14 +202,14 @@ proc run_bench {} {
     set elements ""
     set gms [dict create]
     foreach {loop cell instance type gate channel most start points} [concat $breaks $positives] {
-        set pieces [netlist::find_mos $netlist $cell $type $gate $channel 1 $most]
+        set pieces [netlist::find_mos $cells $cell $type $gate $channel 1 $most]
         puts "$loop loop: broken at [join $pieces {, }] in $cell (gate $gate)"
         dict set gms $loop [device_sum $instance $type $pieces gm]
         set nodes [lmap net [list $gate {*}$channel] {chain_node $ports $cells $instance $net}]
         append elements [break_elements $loop {*}$nodes]
     }
     lassign $pass cell instance type gate channel most
-    set pieces [netlist::find_mos $netlist $cell $type $gate $channel 1 $most]
+    set pieces [netlist::find_mos $cells $cell $type $gate $channel 1 $most]
     puts "rail pass device: [join $pieces {, }]"
     set passCurrent [device_sum $instance $type $pieces ids]
 

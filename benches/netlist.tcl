@@ -128,9 +128,10 @@ proc netlist::resolve {cells path} {
 }
 
 # MOS BY NETS
-# Names of the MOS of one type inside subckt with the given gate, drain and source nets in either
-# order. Parallel pieces all match; fewer than least or more than most is an error.
-proc netlist::find_mos {path subckt type gate channel least most} {
+# Names of the MOS of one type inside subckt, in the dict of netlist::instances, with the given gate,
+# drain and source nets in either order. Parallel pieces all match; fewer than least or more than
+# most is an error.
+proc netlist::find_mos {cells subckt type gate channel least most} {
     set subckt [string tolower $subckt]
     set type [string tolower $type]
     set gate [string tolower $gate]
@@ -138,9 +139,8 @@ proc netlist::find_mos {path subckt type gate channel least most} {
     if {[llength $channel] != 2} {
         error "channel must name two nets, not '$channel'"
     }
-    set cells [instances [list $path]]
     if {$subckt eq "" || ![dict exists $cells $subckt]} {
-        error "$path: no subcircuit $subckt"
+        error "no subcircuit $subckt"
     }
     set found {}
     dict for {instance device} [dict get $cells $subckt] {
@@ -149,7 +149,7 @@ proc netlist::find_mos {path subckt type gate channel least most} {
             continue
         }
         if {[llength $nets] != 4} {
-            error "$path: $type $instance with [llength $nets] nodes"
+            error "$subckt: $type $instance with [llength $nets] nodes"
         }
         lassign $nets drain gateNet source
         if {$gateNet eq $gate && [lsort [list $drain $source]] eq $channel} {
@@ -158,7 +158,7 @@ proc netlist::find_mos {path subckt type gate channel least most} {
     }
     set count [llength $found]
     if {$count < $least || $count > $most} {
-        error "$path: $count $type in $subckt with gate $gate and channel [join $channel /], $least to $most expected"
+        error "$count $type in $subckt with gate $gate and channel [join $channel /], $least to $most expected"
     }
     return $found
 }
