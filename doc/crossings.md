@@ -215,3 +215,33 @@ droops. A sweep of its compensation capacitor XCC (about 0.49, 0.54, 0.73 and 0.
 only, in a scratch copy) moved the worst flatness to 0.46, 0.34, 1.02 and 1.88 dB, so no capacitor alone
 mends it. The miss stays listed in signoff/pending as crossing_if_flatness, and the sign-off corners meet the
 row (0.117 dB at worst).
+
+## Fourth pass: the IF path and the loops on the whole chain
+
+The IF path bench now drives the quad collectors of the whole chain and takes the span from 1 Hz, the loop
+bench breaks every loop inside the chain (the PTAT core's as well), and the IF amplifier's level follower and
+first stage changed (doc/failures.md, IF amplifier). We ran the four commands of the table above once more,
+A at `-j 2` on its own and B, C and D in parallel at `-j 2`, `-j 3` and `-j 3` (output in build/crossings). The
+core is extracted and the other blocks are schematics.
+
+| row | limit | worst at the crossings | where |
+|---|---|---|---|
+| s11 | at most -10 dB | -13.11 dB | ff_wcs, 125 C, 3.0 V |
+| gain, function | at least 15 dB | 18.05 dB | ff_wcs, 125 C, 3.6 V |
+| gain_peak (stretch) | at most 40 dB | 20.31 dB | ss_bcs, -40 C, 3.0 V |
+| vce_peak | at most 1.5 V | 1.421 V | ff_wcs, 125 C, 3.6 V |
+| startup | at least 15 dB | 17.98 dB | ff_wcs, 125 C, 3.6 V |
+| stability | at least 45 deg | 52.9 deg | ss_bcs, -40 C, 3.0 V |
+| if_flatness | at most 0.2 dB | 0.479 dB, missed | ff_wcs, 125 C, 3.6 V (also 0.441 dB at 3.0 V) |
+| if_gain | -0.3 to 0.3 dB | -0.025 dB | ff_wcs, 125 C, 3.6 V |
+| if_input_cm | 1.9 to 2.45 V | 2.047 V | ss_bcs, 125 C, 3.0 V |
+| quad_trough | at least 20 uA | 0.14 uA | ff_wcs, -40 C, 3.6 V, missed at seven of the ten points |
+
+Against the third pass the gain and start-up fall by about 0.3 dB and the least margin by 2.6 deg at their
+worst crossings. The flatness at ff_wcs, 125 C, 3.6 V rises from 0.263 dB (the amplifier alone) to 0.479 dB
+(the whole chain). The earlier amplifier on the whole-chain bench read 0.328 dB there, so the bench accounts
+for part and the first stage on the flat current, which loses bandwidth hot, for the rest. ss_bcs now meets
+the flatness (0.176 dB at worst). The miss stays
+listed as crossing_if_flatness; the sign-off run itself now runs the flatness row at every supply and
+temperature of each corner and lists that miss too (mixer:spec:if_flatness).
+
