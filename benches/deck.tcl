@@ -11,8 +11,8 @@ proc deck::text {path} {
 }
 
 # ONE NGSPICE RUN
-# Writes NAME.sp in dir and runs it from there, so that its wrdata files land beside it, into NAME.log. A non-zero exit or any error line in the
-# log fails the run. ngspice only warns of a parameter that a compiled model lacks and runs without
+# Writes NAME.sp in dir and runs it from there, so that its wrdata files land beside it, into
+# NAME.log. A non-zero exit or any error line in the log fails the run. ngspice only warns of a parameter that a compiled model lacks and runs without
 # it, so a model compiled before its source last changed would pass in silence: that warning fails
 # it as well. Returns the log's path.
 proc deck::run {dir name text} {
@@ -34,4 +34,27 @@ proc deck::run {dir name text} {
         }
     }
     return $log
+}
+
+# SIMULATOR OUTPUT
+# Every 'name = number' line of an ngspice log, as a dict; a name in wanted that is missing fails.
+proc deck::figures {path wanted} {
+    set text [text $path]
+
+    set figures [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            if {![string is double -strict $value] || [string match -nocase *nan* $value]
+                    || [string match -nocase *inf* $value]} {
+                error "$path: garbled figure '$line'"
+            }
+            dict set figures $name $value
+        }
+    }
+    foreach name $wanted {
+        if {![dict exists $figures $name]} {
+            error "$path: no figure $name"
+        }
+    }
+    return $figures
 }

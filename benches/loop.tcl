@@ -280,7 +280,7 @@ $control
         lappend names ${loop}_dc_db ${loop}_peak_db ${loop}_peak_hz
     }
     lappend names phase_margin_deg
-    set figures [netlist::log_figures $log $names]
+    set figures [deck::figures $log $names]
     foreach name $names {
         puts [format "%s = %.6g" $name [dict get $figures $name]]
     }

@@ -162,29 +162,3 @@ proc netlist::find_mos {cells subckt type gate channel least most} {
     }
     return $found
 }
-
-# SIMULATOR OUTPUT
-# Every 'name = number' line of an ngspice log, as a dict; a name in wanted that is missing fails.
-proc netlist::log_figures {path wanted} {
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set text [fileutil::cat $path]
-
-    set figures [dict create]
-    foreach line [split $text \n] {
-        if {[regexp {^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
-            if {![string is double -strict $value] || [string match -nocase *nan* $value]
-                    || [string match -nocase *inf* $value]} {
-                error "$path: garbled figure '$line'"
-            }
-            dict set figures $name $value
-        }
-    }
-    foreach name $wanted {
-        if {![dict exists $figures $name]} {
-            error "$path: no figure $name"
-        }
-    }
-    return $figures
-}

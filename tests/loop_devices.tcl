@@ -1,5 +1,6 @@
 # LOOP BENCH DEVICES
 source [file join $root benches netlist.tcl]
+source [file join $root benches deck.tcl]
 
 set devices [file join $root tests cases loop_devices.spice]
 
@@ -39,16 +40,16 @@ test "loop devices: garbled card fails" {
 }
 
 test "loop figures: known answer, meas lines left out" {
-    set figures [netlist::log_figures [file join $root tests cases loop_log.txt] {signal_margin_deg phase_margin_deg}]
+    set figures [deck::figures [file join $root tests cases loop_log.txt] {signal_margin_deg phase_margin_deg}]
     expect {[dict get $figures signal_cross_hz] == 1.588421e8} "got: $figures"
     expect {[dict get $figures phase_margin_deg] == 57.8178} "got: $figures"
     expect {![dict exists $figures meas_line]} "got: $figures"
 }
 
 test "loop figures: a missing or garbled figure fails" {
-    expect {[catch {netlist::log_figures [file join $root tests cases loop_log.txt] {ctat_margin_deg}}]} "a missing figure passed"
-    expect {[catch {netlist::log_figures [file join $root tests cases loop_log_nan.txt] {phase_margin_deg}}]} "a nan passed"
-    expect {[catch {netlist::log_figures [file join $root tests cases no_such_log.txt] {}}]} "a missing log passed"
+    expect {[catch {deck::figures [file join $root tests cases loop_log.txt] {ctat_margin_deg}}]} "a missing figure passed"
+    expect {[catch {deck::figures [file join $root tests cases loop_log_nan.txt] {phase_margin_deg}}]} "a nan passed"
+    expect {[catch {deck::figures [file join $root tests cases no_such_log.txt] {}}]} "a missing log passed"
 }
 
 test "loop devices: ports of each subcircuit in order" {
