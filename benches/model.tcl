@@ -132,11 +132,20 @@ ac dec 20 1meg 3g
 let real_part = real(v(if_out))
 let imaginary_part = imag(v(if_out))
 wrdata if_ac.txt real_part imaginary_part
+ac lin 3 100meg 140meg
+let collector = mag(v(xdut.ifp) - v(xdut.ifn))
+wrdata collector_ac.txt collector
 .endc}]
     set columns [fit::read_columns [file join $dir if_ac.txt] {frequency real_part imaginary_part} 20]
     lassign [fit::pole_fit [dict get $columns frequency] [dict get $columns real_part] \
         [dict get $columns imaginary_part] $ifFrequency] zt fp
     set ifGain [expr {abs($zt)/sqrt(1 + ($ifFrequency/$fp)**2)}]
+    set columns [fit::read_columns [file join $dir collector_ac.txt] {frequency collector} 3]
+    lassign [dict get $columns frequency] lowerFrequency upperFrequency
+    if {abs($lowerFrequency - 100e6) > 1 || abs($upperFrequency - 120e6) > 1} {
+        error "collector_ac.txt holds $lowerFrequency and $upperFrequency Hz, not 100 and 120 MHz"
+    }
+    lassign [dict get $columns collector] collectorLower collectorUpper
 
     # IF PATH, LARGE SWING
     # Drives give linear swings of 0.3 to 1.5 V at if_out, across the amplifier's limit.
@@ -216,51 +225,86 @@ $control.endc"]
     expect_steps "the LO pins" [list {*}$loLevels $loNominal] $loPin
 
     # TWO TONES
-    # The fit's run reads the collectors, whose current has settled within 0.1% after 15 ns. The
-    # comparison's run reads if_out, whose level still drifts by about 2 mV in 50 ns at -20 dBm, so
-    # it settles for 25 ns and runs 1 ns past the window for the drift to be taken out. Steps of
-    # 4 ps move the intercepts by 0.02 dB against 2 ps.
+    # Both runs read if_out and settle for 25 ns, then run 1 ns past the 50 ns window for the level's
+    # drift to be taken out. At -30 dBm the products lie 50 to 60 dB under the tones, a fraction of a
+    # millivolt on the output level, so that run takes reltol 1e-5. Steps of 4 ps move the intercepts
+    # by 0.02 dB against 2 ps.
+    set control ""
+    foreach level [list $fitTone $compareTone] tolerance {1e-5 1e-4} {
+        append control "alterparam ptone=$level\nreset\noption reltol=$tolerance\ntran 1p 76n 25n 4p\n"
+        append control "let idiff = $collectorCurrent\nlet vcollector = v(xdut.ifp) - v(xdut.ifn)\n"
+        append control "wrdata tones_[expr {abs($level)}].txt v(rf) v(if_out) idiff vcollector\n"
+    }
     simulate two_tone [chain_deck "transistor chain, two tones at 5.80 and 5.82 GHz" ".include [file join $root benches two_tone.inc]
 .param ptone=$fitTone
-.save v(rf) v(if_out)
+.save v(rf) v(if_out) v(xdut.ifp) v(xdut.ifn)
 $collectorSaves
 
 .control
 CONTROL_SETUP
-tran 1p 66n 15n 4p
-let idiff = $collectorCurrent
-wrdata tones_[expr {abs($fitTone)}].txt v(rf) idiff
-alterparam ptone=$compareTone
-reset
-tran 1p 76n 25n 4p
-let idiff = $collectorCurrent
-wrdata tones_[expr {abs($compareTone)}].txt v(rf) v(if_out) idiff
-.endc"]
+$control.endc"]
 
-    set columns [fit::read_columns [file join $dir tones_[expr {abs($fitTone)}].txt] {time v(rf) idiff} 1000]
-    lassign [fit::periodic_window [dict get $columns time] [dict get $columns v(rf)] 50e-9] times values
-    set toneAmplitude [expr {([fit::amplitude $times $values 5.80e9] + [fit::amplitude $times $values 5.82e9])/2}]
-    lassign [fit::periodic_window [dict get $columns time] [dict get $columns idiff] 50e-9] times values
-    lassign [fit::fourier $times $values 100e6] lower lowerPhase
-    lassign [fit::fourier $times $values 120e6] upper upperPhase
-    lassign [fit::fourier $times $values 80e6] product productPhase
-    set toneRatio [expr {$product/$lower}]
-    set tonePhase [fit::product_phase $lowerPhase $upperPhase $productPhase]
+    set transistor [dict create]
+    set collectors [dict create]
+    set collectorTones [dict create]
+    foreach level [list $fitTone $compareTone] {
+        set columns [fit::read_columns [file join $dir tones_[expr {abs($level)}].txt] {time v(rf) v(if_out) idiff vcollector} 1000]
+        set times [dict get $columns time]
+        dict set transistor $level [fit::two_tone_intercepts $times [dict get $columns v(if_out)] $level]
+        dict set collectors $level [fit::two_tone_intercepts $times [dict get $columns idiff] $level]
+        lassign [fit::periodic_window $times [dict get $columns vcollector] 50e-9] windowTimes values
+        dict set collectorTones $level [list [fit::amplitude $windowTimes $values 100e6] [fit::amplitude $windowTimes $values 120e6]]
+        if {$level != $fitTone} {
+            continue
+        }
+        lassign [fit::periodic_window $times [dict get $columns v(rf)] 50e-9] windowTimes values
+        set toneAmplitude [expr {([fit::amplitude $windowTimes $values 5.80e9] + [fit::amplitude $windowTimes $values 5.82e9])/2}]
+        lassign [fit::periodic_window $times [dict get $columns idiff] 50e-9] windowTimes values
+        foreach name {lower upper product upperProduct} frequency {100e6 120e6 80e6 140e6} {
+            lassign [fit::fourier $windowTimes $values $frequency] $name ${name}Phase
+        }
+        set products [list [expr {$product/$lower}] [fit::product_phase $lowerPhase $upperPhase $productPhase] \
+            [expr {$upperProduct/$upper}] [fit::product_phase $upperPhase $lowerPhase $upperProductPhase]]
+    }
 
-    set columns [fit::read_columns [file join $dir tones_[expr {abs($compareTone)}].txt] {time v(rf) v(if_out) idiff} 1000]
-    set transistor [fit::two_tone_intercepts [dict get $columns time] [dict get $columns v(if_out)] $compareTone]
-    set collectors [fit::two_tone_intercepts [dict get $columns time] [dict get $columns idiff] $compareTone]
+    # IF AMPLIFIER ALONE
+    # Two IF tones of currents into the quad collectors, LO and RF off, sized for the collector
+    # voltages that each two-tone run made there, so that the amplifier's own products can be set
+    # against the chain's at the same swing.
+    set control ""
+    foreach level [list $fitTone $compareTone] {
+        lassign [dict get $collectorTones $level] lowerVolts upperVolts
+        append control [format "alterparam ilower=%.6g\nalterparam iupper=%.6g\nreset\ntran 1p 76n 25n 20p\n" \
+            [expr {$lowerVolts/$collectorLower}] [expr {$upperVolts/$collectorUpper}]]
+        append control "wrdata if_tones_[expr {abs($level)}].txt v(if_out)\n"
+    }
+    simulate if_tones [chain_deck "IF amplifier alone, two IF tones into the quad collectors" ".param rf_on=0 lo_on=0 ilower=0 iupper=0
+iqp1 xdut.ifp 0 dc 0 sin(0 {ilower/2} 100meg)
+iqn1 xdut.ifn 0 dc 0 sin(0 {-ilower/2} 100meg)
+iqp2 xdut.ifp 0 dc 0 sin(0 {iupper/2} 120meg)
+iqn2 xdut.ifn 0 dc 0 sin(0 {-iupper/2} 120meg)
+.save v(if_out)
+
+.control
+CONTROL_SETUP
+option reltol=1e-6
+$control.endc"]
+    set amplifier [dict create]
+    foreach level [list $fitTone $compareTone] {
+        set columns [fit::read_columns [file join $dir if_tones_[expr {abs($level)}].txt] {time v(if_out)} 1000]
+        dict set amplifier $level [fit::two_tone_intercepts [dict get $columns time] [dict get $columns v(if_out)] $level]
+    }
 
     # FIT
     set rlo [fit::port_resistance [expr {[lindex $loPin end]/2}] [fit::source_amplitude $loNominal]]
     lassign [fit::fundamental_fit $loPin $loCurrent] scale vsw
     set switching [fit::tanh_fundamental [expr {[lindex $loPin end]/$vsw}]]
     set rfFundamental [lmap current $rfCurrent {expr {2*$current/$switching}}]
-    set stage [fit::stage_fit $rfPin $rfFundamental $toneAmplitude $toneRatio $tonePhase $toneSpacing $envelopeCorner]
+    set stage [fit::stage_fit $rfPin $rfFundamental $toneAmplitude $products $toneSpacing $envelopeCorner 5.80e9]
     dict with stage {}
     set vout [fit::mean [dict get $nominal time] [dict get $nominal v(if_out)]]
 
-    set parameters [list rin $rin rlo $rlo gm $g1 g3 $g3 g5 $g5 ge $ge fenv $envelopeCorner isat $isat nin $nin \
+    set parameters [list rin $rin rlo $rlo gm $g1 g3 $g3 g5 $g5 ge $ge gq $gq fenv $envelopeCorner isat $isat nin $nin \
         vsw $vsw zt $zt fp $fp vsat $vsat nout $nout vout $vout]
     set text ""
     foreach {name value} $parameters {
@@ -298,7 +342,11 @@ $control.endc"]
     set p1db [fit::p1db $sweepLevels $gains]
 
     # MODEL TWO TONES
-    # The comparison's tones, window and guard, on the model
+    # The transistor runs' tones, window and guard, on the model
+    set control ""
+    foreach level [list $fitTone $compareTone] {
+        append control "alterparam ptone=$level\nreset\nrun\nwrdata model_tones_[expr {abs($level)}].txt v(if_out)\n"
+    }
     simulate model_tones [model_deck "model chain, two tones at 5.80 and 5.82 GHz" $card ".include [file join $root benches two_tone.inc]
 .param ptone=$compareTone
 .tran 1p 76n 25n 4p
@@ -306,11 +354,12 @@ $control.endc"]
 .control
 PRE_OSDI
 CONTROL_SETUP
-run
-wrdata model_tones.txt v(if_out)
-.endc"]
-    set columns [fit::read_columns [file join $dir model_tones.txt] {time v(if_out)} 1000]
-    set model [fit::two_tone_intercepts [dict get $columns time] [dict get $columns v(if_out)] $compareTone]
+$control.endc"]
+    set model [dict create]
+    foreach level [list $fitTone $compareTone] {
+        set columns [fit::read_columns [file join $dir model_tones_[expr {abs($level)}].txt] {time v(if_out)} 1000]
+        dict set model $level [fit::two_tone_intercepts [dict get $columns time] [dict get $columns v(if_out)] $level]
+    }
 
     # OUTPUT
     set text "# pin_dbm gain_db\n"
@@ -331,8 +380,9 @@ wrdata model_tones.txt v(if_out)
     foreach term $unfixed {
         puts "$term: not fixed by the runs, left at its neutral value"
     }
-    puts [format "Two tones of %d dBm at the quad collectors: product %.4g of the tone, at %.1f deg" \
-        $fitTone $toneRatio [expr {$tonePhase*180/acos(-1)}]]
+    puts [format "Two tones of %d dBm at the quad collectors: products %.4g and %.4g of their tones, at %.1f and %.1f deg" \
+        $fitTone [lindex $products 0] [lindex $products 2] [expr {[lindex $products 1]*180/acos(-1)}] \
+        [expr {[lindex $products 3]*180/acos(-1)}]]
     set modelSmall [lindex $gains [lsearch -exact $sweepLevels -30]]
     set modelLarge [lindex $gains [lsearch -exact $sweepLevels -16]]
     say gain_transistor_db [lindex $chainGains 0]
@@ -341,16 +391,45 @@ wrdata model_tones.txt v(if_out)
     puts "Gain at -16 dBm, a check of the compression the model predicts:"
     say gain_transistor_16_db [lindex $chainGains 1]
     say gain_model_16_db $modelLarge
-    puts "Transistor chain, two tones of $compareTone dBm each, at if_out (collectors' IIP3 beside it):"
-    say iip3_transistor_dbm [dict get $transistor iip3]
-    say iip3_upper_transistor_dbm [dict get $transistor iip3_upper]
-    say iip2_transistor_dbm [dict get $transistor iip2]
-    say iip3_collectors_dbm [dict get $collectors iip3]
+
+    set fit [expr {abs($fitTone)}]
+    set compare [expr {abs($compareTone)}]
+    foreach {who figures} [list transistor $transistor model $model collectors $collectors] {
+        puts "Two tones, $who, lower (80 MHz) and upper (140 MHz) product:"
+        foreach key {iip3 iip3_upper} side {lower upper} amplitude {product upper_product} {
+            set small [dict get $figures $fitTone $key]
+            set large [dict get $figures $compareTone $key]
+            say iip3_${side}_${who}_${fit}_dbm $small
+            say iip3_${side}_${who}_${compare}_dbm $large
+            say slope_${side}_${who}_db_per_db [expr {20*log10([dict get $figures $compareTone $amplitude]/[dict get $figures $fitTone $amplitude])/($compareTone - $fitTone)}]
+        }
+    }
+    puts "IF amplifier alone at the collectors' two-tone swing, against the chain at if_out:"
+    set margins {}
+    foreach level [list $fitTone $compareTone] {
+        foreach amplitude {product upper_product} tone {lower upper} side {lower upper} {
+            set own [dict get $amplifier $level $amplitude]
+            set margin [expr {20*log10([dict get $transistor $level $amplitude]/$own)}]
+            lappend margins $margin
+            say if_amp_${side}_[expr {abs($level)}]_dbc [expr {20*log10($own/[dict get $amplifier $level $tone])}]
+            say if_amp_margin_${side}_[expr {abs($level)}]_db $margin
+        }
+    }
+    foreach amplitude {product upper_product} side {lower upper} tone {lower upper} {
+        set rise [expr {20*log10([dict get $amplifier $compareTone $amplitude]/[dict get $amplifier $fitTone $amplitude])}]
+        set swing [expr {20*log10([dict get $amplifier $compareTone $tone]/[dict get $amplifier $fitTone $tone])}]
+        say if_amp_slope_${side}_db_per_db [expr {$rise/$swing}]
+    }
+    say if_amp_margin_db [tcl::mathfunc::min {*}$margins]
+
+    puts "Rows: the worse product at $fitTone dBm a tone; the model's error on each product at $compareTone dBm:"
+    say iip3_transistor_dbm [expr {min([dict get $transistor $fitTone iip3], [dict get $transistor $fitTone iip3_upper])}]
+    say iip2_transistor_dbm [dict get $transistor $compareTone iip2]
     puts "From the Verilog-A model alone:"
     say p1db_dbm $p1db
-    say iip3_dbm [dict get $model iip3]
-    say iip3_upper_model_dbm [dict get $model iip3_upper]
-    say iip3_error_db [expr {[dict get $model iip3] - [dict get $transistor iip3]}]
+    say iip3_dbm [expr {min([dict get $model $fitTone iip3], [dict get $model $fitTone iip3_upper])}]
+    say iip3_error_lower_db [expr {[dict get $model $compareTone iip3] - [dict get $transistor $compareTone iip3]}]
+    say iip3_error_upper_db [expr {[dict get $model $compareTone iip3_upper] - [dict get $transistor $compareTone iip3_upper]}]
 }
 
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {
@@ -370,4 +449,4 @@ if {[catch run_bench message]} {
     puts stderr "error: $message"
     exit 1
 }
-puts "model bench took [expr {[clock seconds] - $started}] s of one core"
+puts [format "model bench took %.1f minutes of one core, against the 30 minutes that CI aims at" [expr {([clock seconds] - $started)/60.0}]]

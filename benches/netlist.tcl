@@ -162,3 +162,59 @@ proc netlist::find_mos {cells subckt type gate channel least most} {
     }
     return $found
 }
+
+# METERED TOP
+# The subckt top of path again, with a 0 V source in every supply net of each block instance, so
+# that a run reads each block's own supply current. Returns {text meters}, meters a list of
+# {instance net source}, the source named as ngspice names it inside xdut.
+proc netlist::metered {path top blocks supplies} {
+    set text ""
+    set meters {}
+    set inside 0
+    set found 0
+    foreach card [cards $path] {
+        set words [regexp -all -inline {\S+} $card]
+        switch -glob -- [lindex $words 0] {
+            .subckt {
+                set inside [expr {[lindex $words 1] eq $top}]
+                set found [expr {$found || $inside}]
+            }
+            .ends {
+                if {$inside} {
+                    foreach meter $meters {
+                        lassign $meter instance net source
+                        append text "vmeter_${instance}_$net $net ${net}_$instance 0\n"
+                    }
+                    append text $card\n
+                }
+                set inside 0
+                continue
+            }
+            x* {
+                set first [lsearch -glob $words *=*]
+                set last [expr {($first < 0 ? [llength $words] : $first) - 1}]
+                if {$inside && [lindex $words $last] in $blocks} {
+                    set instance [lindex $words 0]
+                    for {set k 1} {$k < $last} {incr k} {
+                        set net [lindex $words $k]
+                        if {$net ni $supplies} {
+                            continue
+                        }
+                        lset words $k ${net}_$instance
+                        if {"$instance $net v.xdut.vmeter_${instance}_$net" ni $meters} {
+                            lappend meters [list $instance $net v.xdut.vmeter_${instance}_$net]
+                        }
+                    }
+                    set card [join $words]
+                }
+            }
+        }
+        if {$inside} {
+            append text $card\n
+        }
+    }
+    if {!$found} {
+        error "$path: no subcircuit $top"
+    }
+    return [list $text $meters]
+}

@@ -17,6 +17,7 @@ module comet_mixer(rf, lop, lon, if_out);
     parameter real g3 = 0;                      // third-order term, A/V^3
     parameter real g5 = 0;                      // fifth-order term, A/V^5
     parameter real ge = 0;                      // envelope term, per rate of change of the envelope, A s/V^3
+    parameter real gq = 0;                      // charge term, d(gq v^3)/dt, A s/V^3
     parameter real fenv = 1e8 from (0:inf);     // corner of each envelope pole, Hz
     parameter real isat = 0 from [0:inf);       // limit of the differential RF current, A; 0 leaves it unlimited
     parameter real nin = 2 from (0:inf);        // sharpness of that limit: 1 is soft, 10 nearly a clip
@@ -41,12 +42,13 @@ module comet_mixer(rf, lop, lon, if_out);
 
         // INPUT STAGE
         // The envelope term follows only a changing envelope, such as the beat of two tones, so it
-        // adds third-order products without compressing a single tone.
+        // adds third-order products without compressing a single tone. The charge term puts both
+        // products in quadrature with one sign, where the envelope term gives them opposite signs.
         vrf = V(rf);
         I(power) <+ V(power) + ddt(V(power))/(`M_TWO_PI*fenv) - vrf*vrf;
         I(envelope) <+ V(envelope) + ddt(V(envelope))/(`M_TWO_PI*fenv) - V(power);
         slope = ddt(V(envelope));
-        ilinear = gm*vrf + g3*vrf*vrf*vrf + g5*vrf*vrf*vrf*vrf*vrf + ge*vrf*slope;
+        ilinear = gm*vrf + g3*vrf*vrf*vrf + g5*vrf*vrf*vrf*vrf*vrf + ge*vrf*slope + ddt(gq*vrf*vrf*vrf);
         if (isat > 0)
             irf = ilinear/pow(1 + pow(ilinear*ilinear/(isat*isat), nin), 0.5/nin);
         else

@@ -265,17 +265,25 @@ proc fit::stage_fundamental {amplitude g1 c3 c5 s sharpness} {
     return [expr {2*$g1*$sum/$count}]
 }
 
-# Two tones of amplitude each, spacing Hz apart, through the stage without its limit: complex
-# amplitudes {re im} over g1 of the lower tone, the upper tone and the lower third-order product
-proc fit::two_tone_stage {amplitude c3 c5 ce spacing fenv} {
+# Two tones of amplitude each, spacing Hz apart, the lower at lowerTone Hz, through the stage
+# without its limit: complex amplitudes {re im} over g1 of the lower tone, the upper tone, the lower
+# third-order product and the upper one. The charge term cq d(v^3)/dt puts both products in
+# quadrature with one sign, the envelope term with opposite signs.
+proc fit::two_tone_stage {amplitude c3 c5 ce cq spacing fenv lowerTone} {
     set a2 [expr {$amplitude*$amplitude}]
+    set twoPi [expr {2*acos(-1)}]
     lassign [envelope_share $amplitude $spacing $fenv] shareRe shareIm
     set polynomial [expr {1 + 2.25*$c3*$a2 + 6.25*$c5*$a2*$a2}]
     set product [expr {0.75*$c3*$a2 + 3.125*$c5*$a2*$a2}]
-    return [list \
-        [list [expr {$amplitude*($polynomial + $ce*$shareRe)}] [expr {$amplitude*$ce*$shareIm}]] \
-        [list [expr {$amplitude*($polynomial + $ce*$shareRe)}] [expr {-$amplitude*$ce*$shareIm}]] \
-        [list [expr {$amplitude*($product + $ce*$shareRe)}] [expr {$amplitude*$ce*$shareIm}]]]
+    set stages {}
+    foreach {sign share frequency} [list 1 2.25 $lowerTone -1 2.25 [expr {$lowerTone + $spacing}] \
+            1 0.75 [expr {$lowerTone - $spacing}] -1 0.75 [expr {$lowerTone + 2*$spacing}]] {
+        set real [expr {$share == 2.25 ? $polynomial : $product}]
+        set charge [expr {$cq*$share*$a2*$twoPi*$frequency}]
+        lappend stages [list [expr {$amplitude*($real + $ce*$shareRe)}] \
+            [expr {$amplitude*($sign*$ce*$shareIm + $charge)}]]
+    }
+    return $stages
 }
 
 # Share of a unit envelope term in the lower tone and the lower product, over the amplitude:
@@ -289,33 +297,79 @@ proc fit::envelope_share {amplitude spacing fenv} {
     return [list [expr {-$k*$hIm}] [expr {-$k*$hRe}]]
 }
 
-# c3 and ce from two tones' lower third-order product, c5 held: ratio is its amplitude over the
-# lower tone's and phase its phase against 2 phase(lower tone) - phase(upper tone). The in-phase
-# part sets c3 and the quadrature part ce. Returns {c3 ce}.
-proc fit::third_order_fit {amplitude ratio phase c5 spacing fenv} {
-    foreach {name value} [list amplitude $amplitude ratio $ratio spacing $spacing fenv $fenv] {
+# c3, the envelope term ce and the charge term cq from both third-order products of two tones, c5
+# held. Each ratio is the product's amplitude over its near tone's, each phase against 2 phase(near
+# tone) - phase(far tone). The in-phase parts set c3, the quadrature parts ce and cq. A term that
+# moves neither product by 1% is not fixed by the runs: it stays 0 and is named in unfixed.
+# Returns {c3 ce cq unfixed}.
+proc fit::third_order_fit {amplitude lowerRatio lowerPhase upperRatio upperPhase c5 spacing fenv lowerTone} {
+    foreach {name value} [list amplitude $amplitude "lower ratio" $lowerRatio "upper ratio" $upperRatio \
+            spacing $spacing fenv $fenv "lower tone" $lowerTone] {
         if {![string is double -strict $value] || $value <= 0} {
             error "third_order_fit: $name '$value' is not a positive number"
         }
     }
-    if {![string is double -strict $phase] || $ratio >= 1} {
-        error "third_order_fit: a product of ratio $ratio and phase '$phase' is no third-order product"
+    foreach {name ratio phase} [list lower $lowerRatio $lowerPhase upper $upperRatio $upperPhase] {
+        if {![string is double -strict $phase] || [string match -nocase *nan* $phase] || $ratio >= 1} {
+            error "third_order_fit: a $name product of ratio $ratio and phase '$phase' is no third-order product"
+        }
     }
     set a2 [expr {$amplitude*$amplitude}]
+    set twoPi [expr {2*acos(-1)}]
     lassign [envelope_share $amplitude $spacing $fenv] shareRe shareIm
-    set c3 0.0
-    set ce 0.0
-    # The tones' own phases move a little with c3 and ce, so the target is found again each pass.
+    set lowerCharge [expr {0.75*$a2*$twoPi*($lowerTone - $spacing)}]
+    set upperCharge [expr {0.75*$a2*$twoPi*($lowerTone + 2*$spacing)}]
+    set terms {ce cq}
+    # The tones' own phases move a little with the terms, so the targets are found again each pass.
+    lassign {0.0 0.0 0.0} c3 ce cq
     for {set pass 0} {$pass < 20} {incr pass} {
-        lassign [two_tone_stage $amplitude $c3 $c5 $ce $spacing $fenv] lower upper
-        set lowerPhase [expr {atan2([lindex $lower 1], [lindex $lower 0])}]
-        set upperPhase [expr {atan2([lindex $upper 1], [lindex $upper 0])}]
-        set size [expr {$ratio*hypot([lindex $lower 0], [lindex $lower 1])/$amplitude}]
-        set angle [expr {$phase + 2*$lowerPhase - $upperPhase}]
-        set ce [expr {$size*sin($angle)/$shareIm}]
-        set c3 [expr {($size*cos($angle) - 3.125*$c5*$a2*$a2 - $ce*$shareRe)/(0.75*$a2)}]
+        lassign [two_tone_stage $amplitude $c3 $c5 $ce $cq $spacing $fenv $lowerTone] lower upper
+        set lowerAngle [expr {atan2([lindex $lower 1], [lindex $lower 0])}]
+        set upperAngle [expr {atan2([lindex $upper 1], [lindex $upper 0])}]
+        set lowerSize [expr {$lowerRatio*hypot([lindex $lower 0], [lindex $lower 1])/$amplitude}]
+        set upperSize [expr {$upperRatio*hypot([lindex $upper 0], [lindex $upper 1])/$amplitude}]
+        set lowerTarget [expr {$lowerPhase + 2*$lowerAngle - $upperAngle}]
+        set upperTarget [expr {$upperPhase + 2*$upperAngle - $lowerAngle}]
+        set lowerIm [expr {$lowerSize*sin($lowerTarget)}]
+        set upperIm [expr {$upperSize*sin($upperTarget)}]
+
+        # lower: ce shareIm + cq lowerCharge, upper: -ce shareIm + cq upperCharge
+        if {$terms eq {ce cq}} {
+            set determinant [expr {$shareIm*($upperCharge + $lowerCharge)}]
+            set ce [expr {($lowerIm*$upperCharge - $upperIm*$lowerCharge)/$determinant}]
+            set cq [expr {($lowerIm + $upperIm)/($upperCharge + $lowerCharge)}]
+        } elseif {$terms eq "cq"} {
+            set ce 0.0
+            set cq [expr {($lowerIm*$lowerCharge + $upperIm*$upperCharge)/($lowerCharge**2 + $upperCharge**2)}]
+        } elseif {$terms eq "ce"} {
+            set cq 0.0
+            set ce [expr {($lowerIm - $upperIm)/(2*$shareIm)}]
+        } else {
+            lassign {0.0 0.0} ce cq
+        }
+        set real [expr {0.5*($lowerSize*cos($lowerTarget) + $upperSize*cos($upperTarget))}]
+        set c3 [expr {($real - 3.125*$c5*$a2*$a2 - $ce*$shareRe)/(0.75*$a2)}]
+
+        # drop a term too small to be fixed, once the others have settled
+        if {$pass == 10} {
+            set smallest [expr {min($lowerSize, $upperSize)}]
+            set kept {}
+            if {hypot($ce*$shareRe, $ce*$shareIm) >= 0.01*$smallest} {
+                lappend kept ce
+            }
+            if {abs($cq)*min($lowerCharge, $upperCharge) >= 0.01*$smallest} {
+                lappend kept cq
+            }
+            set terms $kept
+        }
     }
-    return [list $c3 $ce]
+    set unfixed {}
+    foreach term {ce cq} name {ge gq} {
+        if {$term ni $terms} {
+            lappend unfixed $name
+        }
+    }
+    return [list $c3 $ce $cq $unfixed]
 }
 
 # g1, c5 and the current limit from one tone at several amplitudes, c3 held. g1 meets the smallest
@@ -398,17 +452,21 @@ proc fit::fifth_order_error {amplitudes fundamentals c3 largest u} {
     return [stage_error $amplitudes $fundamentals $c3 $largest $u 0 0]
 }
 
-# The stage from one tone at several amplitudes and two tones at one: g3 and the envelope term
-# from the two tones, g1, the fifth order and the limit from the one tone, in turn until they agree.
-# Returns a dict: g1 g3 g5 ge isat (0 for none) nin, and unfixed, the terms left neutral.
-proc fit::stage_fit {amplitudes fundamentals toneAmplitude ratio phase spacing fenv} {
+# The stage from one tone at several amplitudes and two tones at one: g3, the envelope and charge
+# terms from both two-tone products, g1, the fifth order and the limit from the one tone, in turn
+# until they agree. products is {lowerRatio lowerPhase upperRatio upperPhase}. Returns a dict: g1
+# g3 g5 ge gq isat (0 for none) nin, and unfixed, the terms left neutral.
+proc fit::stage_fit {amplitudes fundamentals toneAmplitude products spacing fenv lowerTone} {
+    if {[llength $products] != 4} {
+        error "stage_fit: '$products' is not a ratio and a phase for each product"
+    }
     set c5 0.0
     for {set pass 0} {$pass < 8} {incr pass} {
-        lassign [third_order_fit $toneAmplitude $ratio $phase $c5 $spacing $fenv] c3 ce
+        lassign [third_order_fit $toneAmplitude {*}$products $c5 $spacing $fenv $lowerTone] c3 ce cq quiet
         lassign [higher_order_fit $amplitudes $fundamentals $c3] g1 c5 s sharpness unfixed
     }
     return [dict create g1 $g1 g3 [expr {$g1*$c3}] g5 [expr {$g1*$c5}] ge [expr {$g1*$ce}] \
-        isat [expr {$s > 0 ? $g1/$s : 0.0}] nin $sharpness unfixed $unfixed]
+        gq [expr {$g1*$cq}] isat [expr {$s > 0 ? $g1/$s : 0.0}] nin $sharpness unfixed [concat $quiet $unfixed]]
 }
 
 # IF PATH
@@ -547,14 +605,16 @@ proc fit::intercept {dbm tone product order} {
 
 # Intercepts at the IF from the 50 ns window of a two-tone run and its 1 ns guard, tones of power
 # dbm each: dict with iip3 (80 MHz product against the 100 MHz tone), iip3_upper (140 against
-# 120 MHz) and iip2 (20 MHz beat against the 100 MHz tone)
+# 120 MHz) and iip2 (20 MHz beat against the 100 MHz tone), and the amplitudes lower, upper,
+# product and upper_product
 proc fit::two_tone_intercepts {times values dbm} {
     lassign [periodic_window $times $values 50e-9] times values
     foreach name {lower upper product upperProduct beat} frequency {100e6 120e6 80e6 140e6 20e6} {
         set $name [amplitude $times $values $frequency]
     }
     return [dict create iip3 [intercept $dbm $lower $product 3] \
-        iip3_upper [intercept $dbm $upper $upperProduct 3] iip2 [intercept $dbm $lower $beat 2]]
+        iip3_upper [intercept $dbm $upper $upperProduct 3] iip2 [intercept $dbm $lower $beat 2] \
+        lower $lower upper $upper product $product upper_product $upperProduct]
 }
 
 # Phase of a third-order product against 2 phase(near tone) - phase(far tone), within -pi to pi.

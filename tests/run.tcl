@@ -221,53 +221,108 @@ test "two-tone stage gives the polynomial's products" {
     }
     set lower [expr {2*$lower/$count**2}]
     set product [expr {2*$product/$count**2}]
-    lassign [fit::two_tone_stage $amplitude $c3 $c5 0 20e6 1e8] tone upper third
+    lassign [fit::two_tone_stage $amplitude $c3 $c5 0 0 20e6 1e8 5.80e9] tone upper third upperThird
     expect {[near [lindex $tone 0] $lower 1e-9]} "tone [lindex $tone 0] against $lower"
     expect {[near [lindex $third 0] $product 1e-9]} "product [lindex $third 0] against $product"
+    expect {[near [lindex $upperThird 0] $product 1e-9]} "upper product [lindex $upperThird 0] against $product"
     expect {[lindex $third 1] == 0} "a quadrature part without an envelope term"
 }
 
 test "two-tone stage puts the envelope term in quadrature with the sign of a time-domain run" {
     # complex amplitudes from a sampled run of v + c3 v^3 + c5 v^5 + ce v d(envelope)/dt at 5.80
     # and 5.82 GHz, the envelope v^2 through two poles at 100 MHz
-    lassign [fit::two_tone_stage 0.03 -13.7 2500.0 3e-8 20e6 1e8] tone upper third
+    lassign [fit::two_tone_stage 0.03 -13.7 2500.0 3e-8 0 20e6 1e8 5.80e9] tone upper third upperThird
     expect {abs([lindex $third 0] + 6.874e-5) < 0.05*6.874e-5} "product in phase [lindex $third 0]"
     expect {abs([lindex $third 1] + 4.627e-5) < 0.05*4.627e-5} "product in quadrature [lindex $third 1]"
     expect {abs([lindex $tone 1] + 4.846e-5) < 0.1*4.846e-5} "lower tone in quadrature [lindex $tone 1]"
     expect {abs([lindex $upper 1] - 4.189e-5) < 0.1*4.189e-5} "upper tone in quadrature [lindex $upper 1]"
+    expect {[lindex $upperThird 1] > 0} "upper product in quadrature [lindex $upperThird 1], not of the other sign"
 }
 
-test "third-order fit gives back c3 and the envelope term of either sign" {
-    foreach {c3 c5 ce} {-12.4 5000.0 -8e-8 6.0 0.0 3e-8 -20.0 -800.0 0.0} {
-        lassign [fit::two_tone_stage 0.0103 $c3 $c5 $ce 20e6 1e8] lower upper product
-        set phases [lmap z [list $lower $upper $product] {expr {atan2([lindex $z 1], [lindex $z 0])}}]
-        set ratio [expr {hypot([lindex $product 0], [lindex $product 1])/hypot([lindex $lower 0], [lindex $lower 1])}]
-        lassign [fit::third_order_fit 0.0103 $ratio [fit::product_phase {*}$phases] $c5 20e6 1e8] third envelope
+test "two-tone stage gives the charge term's products from d(v^3)/dt" {
+    # a 2-D grid over both tones' phases, d/dt taken through each tone's own frequency
+    set count 32
+    set amplitude 0.02
+    set cq 2e-12
+    set twoPi [expr {2*acos(-1)}]
+    lassign [list [expr {$twoPi*5.80e9}] [expr {$twoPi*5.82e9}]] w1 w2
+    lassign {0.0 0.0 0.0 0.0} lowerRe lowerIm upperRe upperIm
+    for {set i 0} {$i < $count} {incr i} {
+        for {set k 0} {$k < $count} {incr k} {
+            set a [expr {$twoPi*$i/$count}]
+            set b [expr {$twoPi*$k/$count}]
+            set v [expr {$amplitude*(cos($a) + cos($b))}]
+            set y [expr {$cq*3*$v*$v*$amplitude*(-$w1*sin($a) - $w2*sin($b))}]
+            set lowerRe [expr {$lowerRe + $y*cos(2*$a - $b)}]
+            set lowerIm [expr {$lowerIm - $y*sin(2*$a - $b)}]
+            set upperRe [expr {$upperRe + $y*cos(2*$b - $a)}]
+            set upperIm [expr {$upperIm - $y*sin(2*$b - $a)}]
+        }
+    }
+    set scale [expr {2.0/$count**2}]
+    lassign [fit::two_tone_stage $amplitude 0 0 0 $cq 20e6 1e8 5.80e9] tone upper third upperThird
+    expect {abs([lindex $third 0] - $scale*$lowerRe) < 1e-12 && [near [lindex $third 1] [expr {$scale*$lowerIm}] 1e-6]} \
+        "lower product $third against [expr {$scale*$lowerRe}] [expr {$scale*$lowerIm}]"
+    expect {abs([lindex $upperThird 0] - $scale*$upperRe) < 1e-12 && [near [lindex $upperThird 1] [expr {$scale*$upperIm}] 1e-6]} \
+        "upper product $upperThird against [expr {$scale*$upperRe}] [expr {$scale*$upperIm}]"
+    expect {[lindex $third 1] > 0 && [lindex $upperThird 1] > [lindex $third 1]} "one sign, the upper larger by 5.84/5.78"
+}
+
+# Ratio and phase of both products of a two-tone stage, as the bench reads them
+proc stage_products {amplitude c3 c5 ce cq} {
+    lassign [fit::two_tone_stage $amplitude $c3 $c5 $ce $cq 20e6 1e8 5.80e9] lower upper product upperProduct
+    set phases [lmap z [list $lower $upper $product $upperProduct] {expr {atan2([lindex $z 1], [lindex $z 0])}}]
+    lassign $phases lowerPhase upperPhase productPhase upperProductPhase
+    set size [lmap z [list $lower $upper $product $upperProduct] {expr {hypot([lindex $z 0], [lindex $z 1])}}]
+    lassign $size lowerSize upperSize productSize upperProductSize
+    return [list [expr {$productSize/$lowerSize}] [fit::product_phase $lowerPhase $upperPhase $productPhase] \
+        [expr {$upperProductSize/$upperSize}] [fit::product_phase $upperPhase $lowerPhase $upperProductPhase]]
+}
+
+test "third-order fit gives back c3, the envelope and the charge terms of either sign" {
+    foreach {c3 c5 ce cq} {-12.4 5000.0 -8e-8 3e-10 6.0 0.0 3e-8 -2e-10 -20.0 -800.0 -5e-8 -4e-10} {
+        set products [stage_products 0.0103 $c3 $c5 $ce $cq]
+        lassign [fit::third_order_fit 0.0103 {*}$products $c5 20e6 1e8 5.80e9] third envelope charge unfixed
         expect {[near $third $c3 1e-6]} "c3 $third against $c3"
-        expect {abs($envelope - $ce) <= 1e-6*abs($ce) + 1e-15} "ce $envelope against $ce"
+        expect {[near $envelope $ce 1e-6]} "ce $envelope against $ce"
+        expect {[near $charge $cq 1e-6]} "cq $charge against $cq"
+        expect {$unfixed eq ""} "unfixed '$unfixed'"
     }
 }
 
+test "third-order fit leaves a term that moves no product neutral" {
+    set products [stage_products 0.0103 -12.4 0.0 0.0 3e-10]
+    lassign [fit::third_order_fit 0.0103 {*}$products 0.0 20e6 1e8 5.80e9] third envelope charge unfixed
+    expect {$envelope == 0 && $unfixed eq "ge"} "ce $envelope, unfixed '$unfixed'"
+    expect {[near $charge 3e-10 1e-6] && [near $third -12.4 1e-6]} "cq $charge, c3 $third"
+    set products [stage_products 0.0103 -12.4 0.0 -8e-8 0.0]
+    lassign [fit::third_order_fit 0.0103 {*}$products 0.0 20e6 1e8 5.80e9] third envelope charge unfixed
+    expect {$charge == 0 && $unfixed eq "gq"} "cq $charge, unfixed '$unfixed'"
+    expect {[near $envelope -8e-8 1e-6]} "ce $envelope"
+}
+
 test "third-order fit refuses a missing or garbled product" {
-    expect {[catch {fit::third_order_fit 0.01 0 3.0 0 20e6 1e8}]} "a zero ratio passed"
-    expect {[catch {fit::third_order_fit 0.01 1.5 3.0 0 20e6 1e8}]} "a ratio above one passed"
-    expect {[catch {fit::third_order_fit 0.01 1e-3 nan 0 20e6 1e8}]} "a nan phase passed"
-    expect {[catch {fit::third_order_fit -0.01 1e-3 3.0 0 20e6 1e8}]} "a negative amplitude passed"
+    expect {[catch {fit::third_order_fit 0.01 0 3.0 1e-3 3.0 0 20e6 1e8 5.8e9}]} "a zero lower ratio passed"
+    expect {[catch {fit::third_order_fit 0.01 1e-3 3.0 0 3.0 0 20e6 1e8 5.8e9}]} "a zero upper ratio passed"
+    expect {[catch {fit::third_order_fit 0.01 1.5 3.0 1e-3 3.0 0 20e6 1e8 5.8e9}]} "a ratio above one passed"
+    expect {[catch {fit::third_order_fit 0.01 1e-3 nan 1e-3 3.0 0 20e6 1e8 5.8e9}]} "a nan phase passed"
+    expect {[catch {fit::third_order_fit 0.01 1e-3 3.0 1e-3 x 0 20e6 1e8 5.8e9}]} "a word for a phase passed"
+    expect {[catch {fit::third_order_fit -0.01 1e-3 3.0 1e-3 3.0 0 20e6 1e8 5.8e9}]} "a negative amplitude passed"
 }
 
 test "stage fit gives back every term from one and two tones" {
     set amplitudes {0.0103 0.0327 0.0516 0.0810}
-    lassign {0.0112 -12.4 5000.0 -8e-8} g1 c3 c5 ce
+    lassign {0.0112 -12.4 5000.0 -8e-8 3e-10} g1 c3 c5 ce cq
     set currents [lmap a $amplitudes {fit::stage_fundamental $a $g1 $c3 $c5 0 2}]
-    lassign [fit::two_tone_stage 0.0103 $c3 $c5 $ce 20e6 1e8] lower upper product
-    set phases [lmap z [list $lower $upper $product] {expr {atan2([lindex $z 1], [lindex $z 0])}}]
-    set ratio [expr {hypot([lindex $product 0], [lindex $product 1])/hypot([lindex $lower 0], [lindex $lower 1])}]
-    set stage [fit::stage_fit $amplitudes $currents 0.0103 $ratio [fit::product_phase {*}$phases] 20e6 1e8]
+    set products [stage_products 0.0103 $c3 $c5 $ce $cq]
+    set stage [fit::stage_fit $amplitudes $currents 0.0103 $products 20e6 1e8 5.80e9]
     expect {[near [dict get $stage g1] $g1 1e-4]} "g1 [dict get $stage g1]"
     expect {[near [dict get $stage g3] [expr {$g1*$c3}] 1e-2]} "g3 [dict get $stage g3]"
     expect {[near [dict get $stage g5] [expr {$g1*$c5}] 2e-2]} "g5 [dict get $stage g5]"
     expect {[near [dict get $stage ge] [expr {$g1*$ce}] 1e-2]} "ge [dict get $stage ge]"
+    expect {[near [dict get $stage gq] [expr {$g1*$cq}] 1e-2]} "gq [dict get $stage gq]"
     expect {[dict get $stage isat] == 0 && [dict get $stage unfixed] eq "isat"} "isat [dict get $stage isat], unfixed [dict get $stage unfixed]"
+    expect {[catch {fit::stage_fit $amplitudes $currents 0.0103 [lrange $products 0 2] 20e6 1e8 5.80e9}]} "three figures passed"
 }
 
 test "pole fit gives back the transimpedance, its sign and the pole" {
@@ -408,6 +463,7 @@ foreach patch [glob -nocomplain [file join $root tests faults *.patch]] {
 source [file join $root tests plots.tcl]
 source [file join $root tests noise_contributors.tcl]
 source [file join $root tests loop_devices.tcl]
+source [file join $root tests metered_top.tcl]
 
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
