@@ -168,13 +168,16 @@ via 57.0 $xinY 3 6
 
 # R1 AND R2
 # Each is two w=1 halves in parallel, interleaved R1 R2 R2 R1 between dummies, with the tops on x_in
-set r1 [device rsil w 1 l 5 bar 0 guard 0]
-set r2 [device rsil w 1 l 2.6 bar 0 guard 0]
+set r1Length 10.3
+set r2Length 5.6
+set r1 [device rsil w 1 l $r1Length bar 0 guard 0]
+set r2 [device rsil w 1 l $r2Length bar 0 guard 0]
 set rTop $xinY
-set r1Low [expr {$rTop - 5.4}]
-set r2Low [expr {$rTop - 3.0}]
+set r1Low [expr {$rTop - $r1Length - 0.4}]
+set r2Low [expr {$rTop - $r2Length - 0.4}]
 foreach {x cell} [list 60.0 $r1 62.0 $r1 64.0 $r2 66.0 $r2 68.0 $r1 70.0 $r1] {
-    place $cell $x [expr {$rTop - ($cell eq $r1 ? 2.7 : 1.5)}]
+    set length [expr {$cell eq $r1 ? $r1Length : $r2Length}]
+    place $cell $x [expr {$rTop - $length / 2.0 - 0.2}]
 }
 foreach x {60.0 70.0} {
     vwire metal1 $x $r1Low $rTop 0.96
@@ -237,7 +240,11 @@ via [expr {$q6Left + 0.6}] $q6cY 2 4
 vwire metal2 [expr {$q6Left + 0.6}] [expr {$inputY + $collectorY}] $q6cY 0.6
 
 # R1 and R2 dummies to the ring
-hwire metal1 59.7 [expr {[lindex $inputRing 0] + 0.8}] [expr {$r1Low - 2.0}] 0.6
+# R1 reaches below the ring, so the tie turns up into its lower left corner.
+set dummyTieY [expr {$r1Low - 2.0}]
+set ringCornerX [expr {[lindex $inputRing 0] + 0.4}]
+hwire metal1 59.7 $ringCornerX $dummyTieY 0.6
+vwire metal1 $ringCornerX [expr {$dummyTieY - 0.3}] [expr {[lindex $inputRing 1] + 0.8}] 0.8
 
 # SWITCHING QUAD
 # Q1 Q3 over Q4 Q2, two units each, a dummy at each row end. Each switching pair has its
@@ -476,18 +483,20 @@ hwire metal2 $feedX [expr {$feedX - 2.5}] 32.72 0.4
 
 # Q6 AND Q7 EMITTER RESISTORS
 # Re6 and Re7 as a pair between dummies, below the right end of the input row
-set emitterResistor [device rsil w 2 l 2.2 bar 0 guard 0]
+set emitterLength 4.5
+set emitterResistor [device rsil w 2 l $emitterLength bar 0 guard 0]
 set emitterX 154.0
 set emitterY 33.0
+set emitterHalf [expr {$emitterLength / 2.0 + 0.2}]
 foreach {k role} {-1 dummy 0 q6e 1 q7e 2 dummy} {
     set x [expr {$emitterX + 2.5 * $k}]
     place $emitterResistor $x $emitterY
     if {$role eq "dummy"} {
-        vwire metal1 $x [expr {$emitterY - 1.3}] [expr {$emitterY + 1.3}] 1.96
+        vwire metal1 $x [expr {$emitterY - $emitterHalf}] [expr {$emitterY + $emitterHalf}] 1.96
     }
 }
-hwire metal1 [expr {$emitterX - 2.5}] [expr {$emitterX + 6.5}] [expr {$emitterY - 1.3}] 0.3
-vwire metal1 [expr {$emitterX + 6.5}] [expr {$emitterY - 1.45}] [expr {[lindex $inputRing 1] + 0.4}] 0.6
+hwire metal1 [expr {$emitterX - 2.5}] [expr {$emitterX + 6.5}] [expr {$emitterY - $emitterHalf}] 0.3
+vwire metal1 [expr {$emitterX + 6.5}] [expr {$emitterY - $emitterHalf - 0.15}] [expr {[lindex $inputRing 1] + 0.4}] 0.6
 
 set q6eX [expr {$q6Right + 0.6}]
 via $q6eX $inputY 2 3
@@ -495,11 +504,11 @@ vwire metal3 $q6eX 39.8 $inputY
 via $q6eX 39.8 3 4
 hwire metal4 $q6eX $emitterX 39.8 0.6
 via $emitterX 39.8 2 4
-vwire metal2 $emitterX [expr {$emitterY + 1.3}] 39.8 0.6
+vwire metal2 $emitterX [expr {$emitterY + $emitterHalf}] 39.8 0.6
 set q7eX [expr {$emitterX + 2.5}]
 via $q7eX $inputY 2 3
-vwire metal3 $q7eX [expr {$emitterY + 1.3}] $inputY
-via $q7eX [expr {$emitterY + 1.3}] 2 3
+vwire metal3 $q7eX [expr {$emitterY + $emitterHalf}] $inputY
+via $q7eX [expr {$emitterY + $emitterHalf}] 2 3
 
 # PORTS
 # Labelled on metal in the top cell, numbered in the schematic's order
