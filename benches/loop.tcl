@@ -6,8 +6,7 @@ source [file join $root benches deck.tcl]
 # loop, cell, instance in comet_mixer, MOS type, gate net, drain and source nets, most pieces
 # (the schematic's finger count), first frequency of the sweep and points a decade
 set breaks {
-    signal  if_amp xif   sg13_hv_nmos neg         {fold_neg tail}          4 1e3  40
-    level   if_amp xif   sg13_hv_nmos level       {level_drive level_tail} 2 1e3  40
+    signal  if_amp xif   sg13_hv_nmos drive       {out vss}                10 1e3  40
     current if_amp xif   sg13_hv_nmos sense       {vi_mirror vi_tail}      2 1e3  40
     ctat    bias   xbias sg13_hv_nmos ctat_follow {ctat_gate ctat_base}    2 1e-3 20
     rail    rail   xrail sg13_hv_nmos feedback    {mirror tail}            2 10   20

@@ -1,83 +1,82 @@
 .subckt if_amp vdd vss inp inn out iif vref
 
-* BIAS
+* PTAT BIAS
 XMNB iif iif vss vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ iif diode, 5 uA/um
-* The output source and the first stage run from the flat vref/20 kohm current. On the bias's
-* PTAT iif the first stage's current doubled from -40 to 125 C, and the whole chain's IF gain at
-* 100 MHz then moved by 0.9 dB between slow_cold and fast_hot.
-XMPX flat vi_gate vdd vdd sg13_hv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u $ copy of XMVI, 65 uA
-XMNX flat flat vss vss sg13_hv_nmos w=13u l=1u ng=1 as=4.42p ad=4.42p ps=26.7u pd=26.7u $ density of XMNB
-XMNP pbias flat vss vss sg13_hv_nmos w=11u l=1u ng=2 as=3.74p ad=2.09p ps=23.4u pd=11.8u $ 55 uA, sets XMS
-XMPB pbias pbias vdd vdd sg13_hv_pmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u $ density of XMS
-XMNF pfold flat vss vss sg13_hv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u $ 40 uA flat, fold current holds cold
-XMPF pfold pfold vdd vdd sg13_hv_pmos w=3.5u l=0.9u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u $ density of XMF1/XMF2
-XMNC pcascode flat vss vss sg13_hv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u $ 40 uA flat
-XMPC pcascode pcascode vdd vdd sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ narrow, fold sources keep 0.5 V
-XCPB pbias vdd cap_cmim w=25u l=25u $ 0.9 pF, XMS drain swing off pbias
+XMNF pfold iif vss vss sg13_hv_nmos w=12u l=1u ng=2 as=4.08p ad=2.28p ps=25.4u pd=12.8u $ 60 uA
+XMPF pfold pfold vdd vdd sg13_hv_pmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.7u pd=12.7u $ density of XMF1/XMF2
 XCPF pfold vdd cap_cmim w=25u l=25u $ 0.9 pF decoupling
 
-* INPUT PAIR
-XMT tail flat vss vss sg13_hv_nmos w=160u l=1u ng=16 as=33.4p ad=30.4p ps=187u pd=166u $ 0.8 mA flat, loop crossing steady over corners
-XM1 fold_neg neg tail vss sg13_hv_nmos w=28u l=0.9u ng=4 as=7.42p ad=5.32p ps=44.1u pd=29.5u $ 1.6 mS, 65 fF at neg, long for offset
-XM2 fold_pos pos tail vss sg13_hv_nmos w=28u l=0.9u ng=4 as=7.42p ad=5.32p ps=44.1u pd=29.5u $ matches XM1
+* FLAT BIAS
+* The output source runs from the flat vref/20 kohm current, so the top of the swing holds hot.
+XMPX flat vi_gate vdd vdd sg13_hv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u $ copy of XMVI, 65 uA
+XMNX flat flat vss vss sg13_hv_nmos w=13u l=1u ng=1 as=4.42p ad=4.42p ps=26.7u pd=26.7u
+XMNP pbias flat vss vss sg13_hv_nmos w=11u l=1u ng=2 as=3.74p ad=2.09p ps=23.4u pd=11.8u $ 55 uA, sets XMS
+XMPB pbias pbias vdd vdd sg13_hv_pmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u $ density of XMS
+XMNC pcascode flat vss vss sg13_hv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u $ 40 uA flat
+XMPC pcascode pcascode vdd vdd sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ narrow, fold sources keep 0.5 V
+XCPB pbias vdd cap_cmim w=25u l=25u $ 0.9 pF
 
-* FOLDED CASCODE
-XMF1 fold_neg pfold vdd vdd sg13_hv_pmos w=60u l=0.9u ng=6 as=14.4p ad=11.4p ps=82.9u pd=62.3u $ 0.7 mA, long for offset
-XMF2 fold_pos pfold vdd vdd sg13_hv_pmos w=60u l=0.9u ng=6 as=14.4p ad=11.4p ps=82.9u pd=62.3u $ 0.7 mA, long for offset
-XMC1 mirror pcascode fold_neg vdd sg13_hv_pmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u $ 0.3 mA, fold pole near 3 GHz
-XMC2 drive pcascode fold_pos vdd sg13_hv_pmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u $ 0.3 mA, fold pole near 3 GHz
-XMD mirror mirror vss vss sg13_hv_nmos w=60u l=0.9u ng=4 as=15.9p ad=11.4p ps=92.1u pd=61.5u $ long for offset
-XMX drive mirror vss vss sg13_hv_nmos w=60u l=0.9u ng=4 as=15.9p ad=11.4p ps=92.1u pd=61.5u $ long for offset
-
-* OUTPUT STAGE
-XMO out drive vss vss sg13_hv_nmos w=360u l=0.45u ng=20 as=73.8p ad=68.4p ps=404u pd=368u $ 17 mS, 3.3 mA at 0.3 V
-XMS out pbias vdd vdd sg13_hv_pmos w=750u l=0.45u ng=50 as=147p ad=142p ps=800u pd=769u $ 75x, 4.5 mA, top of the 100 MHz swing at 3.0 V
-XRZ drive zero vss rppd w=1u l=1u $ 0.3 kohm, zero above the output pole
-XCC zero out cap_cmim w=20u l=20u $ 0.6 pF, loop crossing near 220 MHz
-
-* GAIN NETWORK
-XR1N inn neg vss rppd w=1u l=19.2u $ 5 kohm unit, light load on the quad
-XR2N neg out vss rppd w=1u l=19.2u $ 5 kohm unit
-XR1P inp pos vss rppd w=1u l=19.2u $ 5 kohm unit
-XR2P pos level vss rppd w=1u l=19.2u $ 5 kohm unit
+XMVT vi_tail iif vss vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 20 uA
+XMA vi_gate vref_filtered vi_tail vss sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u
+XMB vi_mirror sense vi_tail vss sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u
+XMPA vi_gate vi_mirror vdd vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMPM vi_mirror vi_mirror vdd vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMVI sense vi_gate vdd vdd sg13_hv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u $ 65 uA
+XRS1 sense sense2 vss rppd w=1u l=19.2u
+XRS2 sense2 sense3 vss rppd w=1u l=19.2u
+XRS3 sense3 sense4 vss rppd w=1u l=19.2u
+XRS4 sense4 vss vss rppd w=1u l=19.2u
+XRL vi_gate vi_zero vss rppd w=1u l=19.2u
+XCL vi_zero sense cap_cmim w=26u l=26u $ 1 pF, loop near 14 MHz
 
 * VREF FILTER
 XRF vref vref_filtered vss rppd w=0.5u l=190u $ 100 kohm, gate load only
-XCF vref_filtered vss cap_cmim w=80u l=80u $ 9.6 pF, corner near 170 kHz
+XCF vref_filtered vss cap_cmim w=80u l=80u $ 9.6 pF
 
-* OUTPUT LEVEL
-* R2P returns to a follower copy of the filtered vref, so the level is vref plus this loop's
-* offset and no current enters the gain network. Between the loop's crossing and the corner of
-* XCLL the level node is the follower's 1/gm, which R2P's signal current turns into gain peaking
-* near 15 MHz (0.2 dB with a 380 ohm follower), so the follower is wide and runs at 1.1 mA.
-XMLT level_tail iif vss vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 20 uA
-XMLA level_mirror vref_filtered level_tail vss sg13_hv_nmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u $ large area for offset
-XMLB level_drive level level_tail vss sg13_hv_nmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u $ matches XMLA
-XMLP level_mirror level_mirror vdd vdd sg13_hv_pmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.4u pd=16.8u $ weak inversion, little room under vdd
-XMLQ level_drive level_mirror vdd vdd sg13_hv_pmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.4u pd=16.8u $ matches XMLP
-XMLF vdd level_drive level vss sg13_hv_nmos w=240u l=1u ng=24 as=50.6p ad=45.6p ps=283u pd=249u $ follower, 1/gm under 140 ohm
-XMLS level flat vss vss sg13_hv_nmos w=240u l=1u ng=24 as=50.6p ad=45.6p ps=283u pd=249u $ 1.2 mA flat, R2P brings in 60 to 115 uA
-XCLC level_drive vdd cap_cmim w=36.5u l=36.5u $ 2 pF, dominant pole, crossing near 6.5 MHz
-XCLL level vss cap_cmim w=80u l=80u $ 9.6 pF, holds the level at 100 MHz
+* LEVEL SHIFTS
+* Pair 2 cannot take if_out itself: its gates would sit below an NMOS's threshold at the bottom
+* of the swing. Matched PMOS followers, each in its own well, lift if_out and vref alike; both
+* run from one quiet bias, so that what reaches it moves the two lifts together.
+XMNS pshift iif vss vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 20 uA
+XMPS pshift pshift vdd vdd sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
+XCPS pshift vdd cap_cmim w=25u l=25u $ 0.9 pF decoupling
+XMSO shift_out pshift vdd vdd sg13_hv_pmos w=48u l=2u ng=4 as=12.2p ad=9.12p ps=73.4u pd=49.6u $ 0.12 mA, long and wide for room at 3.0 V
+XMFO vss out shift_out shift_out sg13_hv_pmos w=60u l=1u ng=6 as=15.3p ad=12.2p ps=90.6u pd=62.4u $ weak inversion, small lift
+XMSR shift_ref pshift vdd vdd sg13_hv_pmos w=48u l=2u ng=4 as=12.2p ad=9.12p ps=73.4u pd=49.6u $ matches XMSO
+XMFR vss vref_filtered shift_ref shift_ref sg13_hv_pmos w=60u l=1u ng=6 as=15.3p ad=12.2p ps=90.6u pd=62.4u $ matches XMFO
 
-* OUTPUT SOURCE CURRENT
-XMVT vi_tail iif vss vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 20 uA
-XMA vi_gate vref_filtered vi_tail vss sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u $ wide, tail headroom at vref
-XMB vi_mirror sense vi_tail vss sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u $ matches XMA
-XMPA vi_gate vi_mirror vdd vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ density of XMVI
-XMPM vi_mirror vi_mirror vdd vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ density of XMVI
-XMVI sense vi_gate vdd vdd sg13_hv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u $ 65 uA, long for ratio
-XRS1 sense sense2 vss rppd w=1u l=19.2u $ 5 kohm unit
-XRS2 sense2 sense3 vss rppd w=1u l=19.2u $ 5 kohm unit
-XRS3 sense3 sense4 vss rppd w=1u l=19.2u $ 5 kohm unit
-XRS4 sense4 vss vss rppd w=1u l=19.2u $ 5 kohm unit
-XRL vi_gate vi_zero vss rppd w=1u l=19.2u $ 5 kohm, near 1/gm of XMVI
-XCL vi_zero sense cap_cmim w=26u l=26u $ 1 pF, loop near 14 MHz
+* TAILS
+XMT1A tail1a iif vss vss sg13_hv_nmos w=100u l=1u ng=10 as=21.8p ad=19p ps=122u pd=104u $ 0.5 mA
+XMT1B tail1b iif vss vss sg13_hv_nmos w=100u l=1u ng=10 as=21.8p ad=19p ps=122u pd=104u
+XMT2A tail2a iif vss vss sg13_hv_nmos w=100u l=1u ng=10 as=21.8p ad=19p ps=122u pd=104u
+XMT2B tail2b iif vss vss sg13_hv_nmos w=100u l=1u ng=10 as=21.8p ad=19p ps=122u pd=104u
+
+* PAIRS
+* The loop sets pair 2's input equal to pair 1's, so the two pairs' curvature cancels; the
+* degeneration keeps both invertible over the whole swing.
+XM1A fold_drive inp tail1a vss sg13_hv_nmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u
+XM1B fold_mirror inn tail1b vss sg13_hv_nmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u
+XR1 tail1a tail1b vss rppd w=2u l=11.5u $ 1.5 kohm
+XM2A fold_mirror shift_out tail2a vss sg13_hv_nmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u
+XM2B fold_drive shift_ref tail2b vss sg13_hv_nmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u
+XR2 tail2a tail2b vss rppd w=2u l=11.5u $ matches XR1
+
+* FOLDED CASCODE
+XMF1 fold_mirror pfold vdd vdd sg13_hv_pmos w=120u l=1u ng=12 as=26.2p ad=22.8p ps=146u pd=125u $ 1.2 mA, high Vov for noise
+XMF2 fold_drive pfold vdd vdd sg13_hv_pmos w=120u l=1u ng=12 as=26.2p ad=22.8p ps=146u pd=125u
+XMC1 mirror pcascode fold_mirror vdd sg13_hv_pmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u $ 0.2 mA, wide so the fold sources keep their room
+XMC2 drive pcascode fold_drive vdd sg13_hv_pmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u
+XMD mirror mirror vss vss sg13_hv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u
+XMX drive mirror vss vss sg13_hv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u
+
+* OUTPUT STAGE
+XMO out drive vss vss sg13_hv_nmos w=200u l=0.45u ng=10 as=43.5p ad=38p ps=243u pd=208u
+XMS out pbias vdd vdd sg13_hv_pmos w=660u l=0.45u ng=44 as=129p ad=125p ps=704u pd=676u $ 66x XMPB, 4 mA flat
+XRZ drive zero vss rppd w=1u l=4u $ 1 kohm, zero near the output pole
+XCC zero out cap_cmim w=15u l=15u $ 0.35 pF
 
 * WIRE LOADS
-XW1 neg vss cparasitic c=10f $ gain network to XM1
-XW2 pos vss cparasitic c=10f $ gain network to XM2
-XW3 drive vss cparasitic c=20f $ cascode to XMO gate
-XW4 out vss cparasitic c=50f $ output bus to pin
-XW5 level vss cparasitic c=20f $ level bus to R2P
+XW1 drive vss cparasitic c=20f
+XW2 out vss cparasitic c=50f
+XW3 shift_out vss cparasitic c=20f
 .ends if_amp
