@@ -46,10 +46,10 @@ XMSR shift_ref pshift vdd vdd sg13_hv_pmos w=48u l=2u ng=4 as=12.2p ad=9.12p ps=
 XMFR vss vref_filtered shift_ref shift_ref sg13_hv_pmos w=60u l=1u ng=6 as=15.3p ad=12.2p ps=90.6u pd=62.4u $ matches XMFO
 
 * TAILS
-XMT1A tail1a iif vss vss sg13_hv_nmos w=100u l=1u ng=10 as=21.8p ad=19p ps=122u pd=104u $ 0.5 mA
-XMT1B tail1b iif vss vss sg13_hv_nmos w=100u l=1u ng=10 as=21.8p ad=19p ps=122u pd=104u $ matches XMT1A
-XMT2A tail2a iif vss vss sg13_hv_nmos w=100u l=1u ng=10 as=21.8p ad=19p ps=122u pd=104u $ matches XMT1A
-XMT2B tail2b iif vss vss sg13_hv_nmos w=100u l=1u ng=10 as=21.8p ad=19p ps=122u pd=104u $ matches XMT1A
+XMT1A tail1a iif vss vss sg13_hv_nmos w=90u l=1u ng=9 as=19.6p ad=17.1p ps=110u pd=93.6u $ 0.45 mA PTAT, so the pairs' gm holds over temperature
+XMT1B tail1b iif vss vss sg13_hv_nmos w=90u l=1u ng=9 as=19.6p ad=17.1p ps=110u pd=93.6u $ matches XMT1A
+XMT2A tail2a iif vss vss sg13_hv_nmos w=90u l=1u ng=9 as=19.6p ad=17.1p ps=110u pd=93.6u $ matches XMT1A
+XMT2B tail2b iif vss vss sg13_hv_nmos w=90u l=1u ng=9 as=19.6p ad=17.1p ps=110u pd=93.6u $ matches XMT1A
 
 * PAIRS
 * The loop sets pair 2's input equal to pair 1's, so the two pairs' curvature cancels; the
@@ -62,8 +62,8 @@ XM2B fold_drive shift_ref tail2b vss sg13_hv_nmos w=40u l=0.45u ng=4 as=10.6p ad
 XR2 tail2a tail2b vss rppd w=2u l=11.5u $ matches XR1
 
 * FOLDED CASCODE
-XMF1 fold_mirror pfold vdd vdd sg13_hv_pmos w=120u l=1u ng=12 as=26.2p ad=22.8p ps=146u pd=125u $ 1.2 mA, high Vov for noise
-XMF2 fold_drive pfold vdd vdd sg13_hv_pmos w=120u l=1u ng=12 as=26.2p ad=22.8p ps=146u pd=125u $ matches XMF1
+XMF1 fold_mirror pfold vdd vdd sg13_hv_pmos w=108u l=1u ng=12 as=23.6p ad=20.5p ps=134u pd=115u $ 1.08 mA, high Vov for noise
+XMF2 fold_drive pfold vdd vdd sg13_hv_pmos w=108u l=1u ng=12 as=23.6p ad=20.5p ps=134u pd=115u $ matches XMF1
 XMC1 mirror pcascode fold_mirror vdd sg13_hv_pmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u $ 0.2 mA, wide so the fold sources keep their room
 XMC2 drive pcascode fold_drive vdd sg13_hv_pmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u $ matches XMC1
 XMD mirror mirror vss vss sg13_hv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u $ long for offset
@@ -71,7 +71,7 @@ XMX drive mirror vss vss sg13_hv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.4u p
 
 * OUTPUT STAGE
 XMO out drive vss vss sg13_hv_nmos w=200u l=0.45u ng=10 as=43.5p ad=38p ps=243u pd=208u $ 2.7 mA, output pole above the crossing
-XMS out pbias vdd vdd sg13_hv_pmos w=660u l=0.45u ng=44 as=129p ad=125p ps=704u pd=676u $ 66x XMPB, 4 mA flat
+XMS out pbias vdd vdd sg13_hv_pmos w=600u l=0.45u ng=40 as=118p ad=114p ps=640u pd=615u $ 60x XMPB, 3.6 mA flat
 XRZ drive zero vss rppd w=1u l=4u $ 1 kohm, zero near the output pole
 XCC zero out cap_cmim w=15u l=15u $ 0.35 pF
 
