@@ -12,20 +12,23 @@ proc deck::text {path} {
 
 # ONE NGSPICE RUN
 # Writes NAME.sp in dir and runs it from there, so that its wrdata files land beside it, into
-# NAME.log. A non-zero exit or any error line in the log fails the run. ngspice only warns of a parameter that a compiled model lacks and runs without
+# NAME.log, and its messages into NAME.err: ngspice writes its notes unbuffered, so in one file they
+# could land inside a printed figure's line. A non-zero exit or any error line in either file fails
+# the run. ngspice only warns of a parameter that a compiled model lacks and runs without
 # it, so a model compiled before its source last changed would pass in silence: that warning fails
 # it as well. Returns the log's path.
 proc deck::run {dir name text} {
     fileutil::writeFile [file join $dir $name.sp] $text
     set log [file join $dir $name.log]
+    set messages [file join $dir $name.err]
     set here [pwd]
     cd $dir
-    set failed [catch {exec ngspice -b $name.sp > $log 2>@1} message]
+    set failed [catch {exec ngspice -b $name.sp > $log 2> $messages} message]
     cd $here
     if {$failed} {
-        error "ngspice failed on $name.sp (see $log): $message"
+        error "ngspice failed on $name.sp (see $log and $messages): $message"
     }
-    foreach line [split [text $log] \n] {
+    foreach line [split "[text $log]\n[text $messages]" \n] {
         if {[regexp -nocase {error|too small|interrupted|aborted} $line]} {
             error "$name.sp: $line"
         }

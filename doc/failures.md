@@ -208,6 +208,11 @@ Figures name the run that gave them; "sandbox" means a plain ngspice deck run ou
   window, so part of the 2 x LO at the RF port leaks into the LO bin. The solver's own floor is 0.52 nV
   (`make isolation-floor`, tt, schematic). Not changed: the best sample sits 14 dB above this floor and the
   limit 80 dB below it.
+- **The loop bench found no figure load_heavy_ma at fast_hot.** ngspice wrote its note 'Starting dynamic
+  gmin stepping' unbuffered into the same file as the printed figures, and it landed inside the line that
+  prints load_heavy_ma. deck::run now writes ngspice's output to NAME.log and its messages to NAME.err, and
+  checks both for error lines. The loop bench then reads a signal-loop margin of 47.38 degrees at fast_hot
+  (`signoff sim signoff/mixer.toml loop --corner fast_hot`, schematic).
 
 ## Layout
 
