@@ -18,7 +18,7 @@ xq7 b q6c q7e vss npn13G2 Nx=4        $ common emitter, mirrors Q6 1:1
 xre7 q7e vss vss rsil w=2u l=4.5u     $ matched to Re of Q6
 
 * SWITCHING QUAD
-xq1 ifp lop_q a vss npn13G2 Nx=2      $ Nx=2 takes 0.33 mA a side well below ikf
+xq1 ifp lop_q a vss npn13G2 Nx=2      $ Nx=2 takes about 0.46 mA a side at 27 C, well below ikf
 xq2 ifn lon_q a vss npn13G2 Nx=2
 xq3 ifn lop_q b vss npn13G2 Nx=2
 xq4 ifp lon_q b vss npn13G2 Nx=2
