@@ -4,7 +4,7 @@ TYPICAL := --corner tt --at temp=27
 export PDK_ROOT ?= /opt/pdk
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: tt test signoff pending lock layout png crossings isolation-floor iip2 p1db-sweep plots model
+.PHONY: tt test signoff pending lock layout png crossings input-range isolation-floor iip2 p1db-sweep plots model
 
 # The chain at the typical corner, every bench, figures printed
 tt: layout
@@ -54,6 +54,12 @@ crossings: layout
 	$(SIGNOFF) sim crossings/crossings.toml $(BENCHES) --corner ss_bcs --at vdd=3.0,3.6 --at temp=-40,125 --out build/crossings/ss_bcs -j 2 || status=1; \
 	$(SIGNOFF) sim crossings/crossings.toml $(BENCHES) --corner ff_wcs --at vdd=3.0,3.6 --at temp=-40,125 --out build/crossings/ff_wcs -j 2 || status=1; \
 	exit $$status
+
+# INPUT RANGE
+# Outside the sign-off: the IF amplifier's input common-mode range at every corner, supply and
+# temperature, from which the if_input_cm row takes its limits
+input-range: layout
+	$(SIGNOFF) sim $(CONFIG) input_range --corner tt,slow_cold,fast_hot --at vdd=3.0,3.3,3.6 --at temp=-40,27,125 --out build/input-range -j 2
 
 # ISOLATION FLOOR
 # Outside the sign-off: the nominal chain at tight tolerances
