@@ -124,25 +124,25 @@ XPrefk vref ptat_cascode ref_drain vdd sg13_hv_pmos w=32u l=1u ng=16 as=6.68p ad
 XRref vref vss vss rppd w=1u l=151.2u $ 1.30 V at 33 uA
 
 * VCB REPLICA
-XPcb cb_drain ptat_gate vdd vdd sg13_hv_pmos w=100u l=2u ng=50 as=19.6p ad=19p ps=123.6u pd=119u $ 12.5 units, 125 uA
-XPcbc vcb ptat_cascode cb_drain vdd sg13_hv_pmos w=100u l=1u ng=50 as=19.6p ad=19p ps=123.6u pd=119u $ cascode
+XPcb cb_drain ptat_gate vdd vdd sg13_hv_pmos w=120u l=2u ng=60 as=23.4p ad=22.8p ps=147.4u pd=142.8u $ 15 units, 150 uA
+XPcbc vcb ptat_cascode cb_drain vdd sg13_hv_pmos w=120u l=1u ng=60 as=23.4p ad=22.8p ps=147.4u pd=142.8u $ cascode
 XQcb5 vcb vcb cb_emitter vss npn13G2 Nx=1 $ Q5 at a quarter
 * replica R1, four in series
-XRcb1a cb_emitter cb_r1a vss rsil w=2u l=10.3u $ R1 copy
-XRcb1b cb_r1a cb_r1b vss rsil w=2u l=10.3u $ R1 copy
-XRcb1c cb_r1b cb_r1c vss rsil w=2u l=10.3u $ R1 copy
-XRcb1d cb_r1c cb_x vss rsil w=2u l=10.3u $ R1 copy
+XRcb1a cb_emitter cb_r1a vss rsil w=2u l=12.4u $ R1 copy
+XRcb1b cb_r1a cb_r1b vss rsil w=2u l=12.4u $ R1 copy
+XRcb1c cb_r1b cb_r1c vss rsil w=2u l=12.4u $ R1 copy
+XRcb1d cb_r1c cb_x vss rsil w=2u l=12.4u $ R1 copy
 * replica R2, four in series
-XRcb2a cb_x cb_r2a vss rsil w=2u l=5.6u $ R2 copy
-XRcb2b cb_r2a cb_r2b vss rsil w=2u l=5.6u $ R2 copy
-XRcb2c cb_r2b cb_r2c vss rsil w=2u l=5.6u $ R2 copy
-XRcb2d cb_r2c cb_diode vss rsil w=2u l=5.6u $ R2 copy
+XRcb2a cb_x cb_r2a vss rsil w=2u l=3.55u $ R2 copy
+XRcb2b cb_r2a cb_r2b vss rsil w=2u l=3.55u $ R2 copy
+XRcb2c cb_r2b cb_r2c vss rsil w=2u l=3.55u $ R2 copy
+XRcb2d cb_r2c cb_diode vss rsil w=2u l=3.55u $ R2 copy
 XQcb6 cb_diode cb_diode cb_low vss npn13G2 Nx=1 $ Q6 at a quarter
 * replica Re, four in series
-XRcbea cb_low cb_rea vss rsil w=2u l=4.5u $ Re copy
-XRcbeb cb_rea cb_reb vss rsil w=2u l=4.5u $ Re copy
-XRcbec cb_reb cb_rec vss rsil w=2u l=4.5u $ Re copy
-XRcbed cb_rec vss vss rsil w=2u l=4.5u $ Re copy
+XRcbea cb_low cb_rea vss rsil w=2u l=7.4u $ Re copy
+XRcbeb cb_rea cb_reb vss rsil w=2u l=7.4u $ Re copy
+XRcbec cb_reb cb_rec vss rsil w=2u l=7.4u $ Re copy
+XRcbed cb_rec vss vss rsil w=2u l=7.4u $ Re copy
 
 * VQB
 * Two diodes at about 90 uA under 0.40 V of flat drop, then a PMOS follower.

@@ -4,21 +4,22 @@
 xcdc x_in rf cap_cmim w=52u l=52u     $ 4 pF, -j7 ohm at 5.8 GHz; top plate x_in, bottom plate on the pin
 
 * COMMON-BASE BRANCH
-* Each branch totals 100 ohm: R1 = 100 - 1/gm (52) - r_E (7) - r_B/beta (3), trimmed on the s11 bench
-xr1 q5e x_in vss rsil w=2u l=10.3u    $ R1, about 40 ohm
+* 0.6 mA a branch at 27 C. Each branch totals 100 ohm: R1 = 100 - 1/gm (43) - r_E (7) - r_B/beta (3),
+* trimmed on the s11 bench
+xr1 q5e x_in vss rsil w=2u l=12.4u    $ R1, about 47 ohm
 xq5 a q5b q5e vss npn13G2 Nx=4        $ Nx=4 keeps r_E near 7 ohm
 xrb vcb q5b vss rppd w=1u l=4u        $ about 1 kohm feed, isolates the bypass from the bias
 xcb q5b vss cap_cmim w=37u l=37u      $ 2 pF RF ground on the base
 
 * DIODE BRANCH AND MIRROR
-xr2 x_in q6c vss rsil w=2u l=5.6u     $ R2 = R1 - Re, about 24 ohm
+xr2 x_in q6c vss rsil w=2u l=3.55u    $ R2 = R1 - Re, about 17 ohm
 xq6 q6c q6c q6e vss npn13G2 Nx=4      $ same density as Q5 and Q7
-xre6 q6e vss vss rsil w=2u l=4.5u     $ Re, about 20 ohm, degenerates the mirror's noise
+xre6 q6e vss vss rsil w=2u l=7.4u     $ Re, about 30 ohm, degenerates the mirror's noise
 xq7 b q6c q7e vss npn13G2 Nx=4        $ common emitter, mirrors Q6 1:1
-xre7 q7e vss vss rsil w=2u l=4.5u     $ matched to Re of Q6
+xre7 q7e vss vss rsil w=2u l=7.4u     $ matched to Re of Q6
 
 * SWITCHING QUAD
-xq1 ifp lop_q a vss npn13G2 Nx=2      $ Nx=2 takes about 0.46 mA a side at 27 C, well below ikf
+xq1 ifp lop_q a vss npn13G2 Nx=2      $ Nx=2 takes about 0.56 mA a side at 27 C, well below ikf
 xq2 ifn lon_q a vss npn13G2 Nx=2
 xq3 ifn lop_q b vss npn13G2 Nx=2
 xq4 ifp lon_q b vss npn13G2 Nx=2
@@ -33,8 +34,7 @@ xrbn vqb lon_q vss rppd w=0.5u l=4u
 xcqb vqb vss cap_cmim w=26u l=26u     $ 1 pF, LO ground at the bias end
 
 * CURRENT INJECTION
-* 12.5 uA from the bias sets the diode; three copies a side give 38 uA, 8% of the branch.
-* The branch dips to 53 uA at -16 dBm, slow and -40 C, so the injection stays 20 uA under that dip.
+* 12.5 uA from the bias sets the diode; three copies a side give 38 uA, 6% of the branch.
 xmpd iinj iinj vdd vdd sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmpa1 a iinj vdd vdd sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmpa2 a iinj vdd vdd sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u

@@ -168,8 +168,8 @@ via 57.0 $xinY 3 6
 
 # R1 AND R2
 # Each is two w=1 halves in parallel, interleaved R1 R2 R2 R1 between dummies, with the tops on x_in
-set r1Length 10.3
-set r2Length 5.6
+set r1Length 12.4
+set r2Length 3.55
 set r1 [device rsil w 1 l $r1Length bar 0 guard 0]
 set r2 [device rsil w 1 l $r2Length bar 0 guard 0]
 set rTop $xinY
@@ -483,7 +483,7 @@ hwire metal2 $feedX [expr {$feedX - 2.5}] 32.72 0.4
 
 # Q6 AND Q7 EMITTER RESISTORS
 # Re6 and Re7 as a pair between dummies, below the right end of the input row
-set emitterLength 4.5
+set emitterLength 7.4
 set emitterResistor [device rsil w 2 l $emitterLength bar 0 guard 0]
 set emitterX 154.0
 set emitterY 33.0
