@@ -18,13 +18,35 @@ proc deck::text {path} {
 # it, so a model compiled before its source last changed would pass in silence: that warning fails
 # it as well. Returns the log's path.
 proc deck::run {dir name text} {
+    return [finish [start $dir $name $text]]
+}
+
+# A run started in the background, which finish waits for and judges. A bench that fails first
+# stops what it started with stop_all.
+set deck::running {}
+
+proc deck::start {dir name text} {
+    variable running
     fileutil::writeFile [file join $dir $name.sp] $text
-    set log [file join $dir $name.log]
-    set messages [file join $dir $name.err]
     set here [pwd]
     cd $dir
-    set failed [catch {exec ngspice -b $name.sp > $log 2> $messages} message]
+    # Open for writing, since its output goes to the log; close then waits for it.
+    set failed [catch {open "|[list ngspice -b $name.sp > $name.log 2> $name.err]" w} channel]
     cd $here
+    if {$failed} {
+        error "ngspice did not start on $name.sp: $channel"
+    }
+    lappend running $channel
+    return [list $dir $name $channel]
+}
+
+proc deck::finish {run} {
+    variable running
+    lassign $run dir name channel
+    set log [file join $dir $name.log]
+    set messages [file join $dir $name.err]
+    set failed [catch {close $channel} message]
+    set running [lsearch -all -inline -not -exact $running $channel]
     if {$failed} {
         error "ngspice failed on $name.sp (see $log and $messages): $message"
     }
@@ -37,6 +59,17 @@ proc deck::run {dir name text} {
         }
     }
     return $log
+}
+
+proc deck::stop_all {} {
+    variable running
+    foreach channel $running {
+        foreach process [pid $channel] {
+            catch {exec kill $process}
+        }
+        catch {close $channel}
+    }
+    set running {}
 }
 
 # SIMULATOR OUTPUT

@@ -56,12 +56,17 @@ ndut rf lop lon if_out comet
 "
 }
 
-# One ngspice run in the corner's folder (deck::run).
-# CONTROL_SETUP in a deck stands for its one thread and the wrdata format that the readers expect.
-proc simulate {name text} {
+# One ngspice run in the corner's folder (deck::start and deck::finish), started in the background
+# by launch. CONTROL_SETUP in a deck stands for its one thread and the wrdata format that the
+# readers expect.
+proc launch {name text} {
     global dir
     set setup "set num_threads=1\nset wr_singlescale\nset wr_vecnames\noption numdgt=9"
-    deck::run $dir $name [string map [list CONTROL_SETUP $setup] $text]
+    deck::start $dir $name [string map [list CONTROL_SETUP $setup] $text]
+}
+
+proc simulate {name text} {
+    deck::finish [launch $name $text]
 }
 
 # Transient window of one run, the last whole IF periods cut exactly: dict with time and each named
@@ -108,6 +113,27 @@ proc say {name value} {
 proc run_bench {} {
     global env root dir osdi rfLevels loLevels loNominal rfSmall sweepLevels fitTone compareTone
     global toneSpacing envelopeCorner ifFrequency rfFrequency loFrequency collectorCurrent collectorSaves
+
+    # TWO TONES
+    # The longest deck, and it needs nothing from the others, so it runs beside them from the start.
+    # Both runs read if_out and settle for 25 ns, then run 1 ns past the 50 ns window for the level's
+    # drift to be taken out. At -30 dBm the products lie 50 to 60 dB under the tones, a fraction of a
+    # millivolt on the output level, so that run takes reltol 1e-5. Steps of 4 ps move the intercepts
+    # by 0.02 dB against 2 ps.
+    set control ""
+    foreach level [list $fitTone $compareTone] tolerance {1e-5 1e-4} {
+        append control "alterparam ptone=$level\nreset\noption reltol=$tolerance\ntran 1p 76n 25n 4p\n"
+        append control "let idiff = $collectorCurrent\nlet vcollector = v(xdut.ifp) - v(xdut.ifn)\n"
+        append control "wrdata tones_[expr {abs($level)}].txt v(rf) v(if_out) idiff vcollector\n"
+    }
+    set twoTone [launch two_tone [chain_deck "transistor chain, two tones at 5.80 and 5.82 GHz" ".include [file join $root benches two_tone.inc]
+.param ptone=$fitTone
+.save v(rf) v(if_out) v(xdut.ifp) v(xdut.ifn)
+$collectorSaves
+
+.control
+CONTROL_SETUP
+$control.endc"]]
 
     # RF PORT
     simulate rf_port [chain_deck "rf port at 5.8 GHz, LO ports terminated" {.param rf_on=0 lo_on=0 rf_ac=1
@@ -175,10 +201,11 @@ $control.endc"]
     lassign [fit::limit_fit $drives $swings $ifGain] vsat nout
 
     # ONE TONE
-    # The -30 dBm run is the conversion bench's, one IF period after 30 ns of settling, and serves
-    # both the comparison and the fit. The other levels settle for 15 ns, which holds the IF current
-    # within 0.1% of its value after 30 ns, and take steps of 4 ps, as the two-tone runs do, which
-    # halves their time.
+    # The -30 dBm run takes the conversion bench's window, one IF period after 30 ns of settling, and
+    # serves both the comparison and the fit. It keeps steps of 2 ps: the fit takes g5 and the limit
+    # from gains a few hundredths of a dB apart, and at 4 ps the fitted IIP3 moved by 1.2 dB at tt.
+    # The other levels settle for 15 ns, which holds the IF current within 0.1% of its value after
+    # 30 ns, and take steps of 4 ps, as the two-tone runs do, which halves their time.
     set control ""
     set runs [list [list rf $rfSmall $loNominal 29.9n 40n 2p]]
     foreach level [lrange $rfLevels 1 end] {
@@ -224,25 +251,7 @@ $control.endc"]
     }
     expect_steps "the LO pins" [list {*}$loLevels $loNominal] $loPin
 
-    # TWO TONES
-    # Both runs read if_out and settle for 25 ns, then run 1 ns past the 50 ns window for the level's
-    # drift to be taken out. At -30 dBm the products lie 50 to 60 dB under the tones, a fraction of a
-    # millivolt on the output level, so that run takes reltol 1e-5. Steps of 4 ps move the intercepts
-    # by 0.02 dB against 2 ps.
-    set control ""
-    foreach level [list $fitTone $compareTone] tolerance {1e-5 1e-4} {
-        append control "alterparam ptone=$level\nreset\noption reltol=$tolerance\ntran 1p 76n 25n 4p\n"
-        append control "let idiff = $collectorCurrent\nlet vcollector = v(xdut.ifp) - v(xdut.ifn)\n"
-        append control "wrdata tones_[expr {abs($level)}].txt v(rf) v(if_out) idiff vcollector\n"
-    }
-    simulate two_tone [chain_deck "transistor chain, two tones at 5.80 and 5.82 GHz" ".include [file join $root benches two_tone.inc]
-.param ptone=$fitTone
-.save v(rf) v(if_out) v(xdut.ifp) v(xdut.ifn)
-$collectorSaves
-
-.control
-CONTROL_SETUP
-$control.endc"]
+    deck::finish $twoTone
 
     set transistor [dict create]
     set collectors [dict create]
@@ -446,7 +455,8 @@ if {![file readable $osdi]} {
 }
 set started [clock seconds]
 if {[catch run_bench message]} {
+    deck::stop_all
     puts stderr "error: $message"
     exit 1
 }
-puts [format "model bench took %.1f minutes of one core, against the 30 minutes that CI aims at" [expr {([clock seconds] - $started)/60.0}]]
+puts [format "model bench took %.1f minutes, two ngspice runs at a time at most, against the 30 minutes that CI aims at" [expr {([clock seconds] - $started)/60.0}]]
