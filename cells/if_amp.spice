@@ -72,7 +72,7 @@ XMX drive mirror vss vss sg13_hv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.4u p
 * OUTPUT STAGE
 XMO out drive vss vss sg13_hv_nmos w=200u l=0.45u ng=10 as=43.5p ad=38p ps=243u pd=208u $ 2.7 mA, output pole above the crossing
 XMS out pbias vdd vdd sg13_hv_pmos w=600u l=0.45u ng=40 as=118p ad=114p ps=640u pd=615u $ 60x XMPB, 3.6 mA flat
-XRZ drive zero vss rppd w=1u l=4u $ 1 kohm, zero near the output pole
+XRZ drive zero vss rppd w=1u l=3u $ 0.75 kohm, zero placed for margin at ss, -40 C
 XCC zero out cap_cmim w=15u l=15u $ 0.35 pF
 
 * WIRE LOADS

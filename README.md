@@ -21,73 +21,77 @@ a DC-coupled single-ended IF (DC to 100 MHz) into 1 kohm || 2 pF. The supply is 
 
 ## Results
 
-Every row of the specification, from one run of `.ci/run` on a clean clone of the tree as committed, which
-calls `signoff run signoff/mixer.toml -j 8` (bench, corner and point named in the table); it took 22 minutes on
-8 cores. mixer_core is drawn (layout/mixer_core.tcl) and every bench of that run simulates its extracted
-netlist, with capacitance only. The bias, rail, LO buffer and IF amplifier stay schematics with estimated wire
-loads, and the wire loads outside the core sit in comet_mixer.spice. The sign-off's table therefore labels
-each figure "schematic", because not every block of the run is extracted. Model rows come from the Verilog-A
-model that the same run fitted at each corner. `make tt` repeats the tt runs of the transistor benches.
-doc/datasheet.md gives minimum, typical and maximum of every row.
+Every row of the specification, from one run of `make signoff` on the tree as committed, which calls
+`signoff run signoff/mixer_core.toml` and `signoff run signoff/mixer.toml` as .ci/run does (bench, corner and
+point named in the table). mixer_core is drawn (layout/mixer_core.tcl) and every bench of that run simulates
+its extracted netlist, with capacitance only. The bias, rail, LO buffer and IF amplifier stay schematics with
+estimated wire loads, and the wire loads outside the core sit in comet_mixer.spice. The sign-off's table
+therefore labels each figure "schematic", because not every block of the run is extracted. Model rows come
+from the Verilog-A model that the same run fitted at each corner. `make tt` repeats the tt runs of the
+transistor benches. doc/datasheet.md gives minimum, typical and maximum of every row.
 
 | row | limit | tt figure | status | netlist | bench and point |
 |---|---|---|---|---|---|
-| s11 | at most -10 dB | -14.80 dB | met at every corner (worst -13.11 dB) | extracted core | s11, tt, 27 C, 3.0 and 3.6 V |
-| gain | at least 15 dB | 19.48 dB | met at every corner (worst 17.83 dB) | extracted core | conversion, tt, 27 C, 3.3 V |
-| gain spread | at most 4 dB | 2.54 dB over all corners | met | extracted core | gain and gain_peak rows |
-| lo_rf_isolation | at least 35 dB | 69.4 dB, worst of 10 samples | met at every corner (worst 67.8 dB) | extracted core | isolation, tt, mismatch samples 1-10 |
-| vce_peak | at most 1.5 V | 1.377 V | met at every corner (worst 1.417 V) | extracted core | vce, tt, 27 C, 3.6 V |
-| p1db | at least -16 dBm | -8.68 dBm | met at every corner (worst -9.04 dBm) | model | model, tt, 27 C, 3.3 V |
-| model_agreement | within 1 dB | -0.024 dB | met at every corner (-0.024 to -0.023 dB) | model against extracted core | model, tt, 27 C, 3.3 V, -30 dBm |
-| power | at most 40 mW | 33.9 mW | met | extracted core | power, tt, 27 C, 3.3 V |
-| startup | at least 15 dB | 19.41 dB | met at every corner (worst 19.08 dB) | extracted core | startup, tt, 27 C, 3.3 V |
-| function_tt | at least 15 dB | 19.48 dB | met | extracted core | conversion, tt, 27 C, 3.3 V |
-| function | at least 15 dB | 19.48 dB | met at every corner (worst 19.18 dB) | extracted core | conversion, each corner's own supply and temperature |
-| stability | at least 45 deg | 57.1 deg | met at every corner (worst 56.6 deg) | extracted core | loop, tt, 27 C, 3.3 V |
-| iip3 (stretch) | at least -4 dBm | 3.38 dBm | missed at slow_cold (-5.52 dBm) | model | model, tt, 27 C, 3.3 V, two tones at -20 dBm |
-| nf_ssb (stretch) | at most 15 dB | 16.6 dB (estimate) | missed (15.45 to 18.17 dB) | extracted core | noise, tt, 27 C, 3.3 V |
+| s11 | at most -10 dB | -15.56 dB | met at every corner (worst -13.31 dB) | extracted core | s11, tt, 27 C, 3.0 and 3.6 V |
+| gain | at least 15 dB | 21.63 dB | met at every corner (worst 20.05 dB) | extracted core | conversion, tt, 27 C, 3.3 V |
+| gain spread | at most 4 dB | 2.81 dB over all corners | met | extracted core | gain and gain_peak rows |
+| lo_rf_isolation | at least 35 dB | 68.8 dB, worst of 10 samples | met at every corner (worst 67.2 dB) | extracted core | isolation, tt, mismatch samples 1-10 |
+| vce_peak | at most 1.5 V | 1.381 V | met at every corner (worst 1.420 V) | extracted core | vce, tt, 27 C, 3.6 V |
+| p1db | at least -16 dBm | -10.20 dBm | met at every corner (worst -12.23 dBm) | model | model, tt, 27 C, 3.3 V |
+| model_agreement | within 1 dB | -0.025 dB | met at every corner (-0.027 to -0.022 dB) | model against extracted core | model, tt, 27 C, 3.3 V, -30 dBm |
+| power | at most 40 mW | 31.7 mW | met | extracted core | power, tt, 27 C, 3.3 V |
+| startup | at least 15 dB | 21.55 dB | met at every corner (worst 20.88 dB) | extracted core | startup, tt, 27 C, 3.3 V |
+| function_tt | at least 15 dB | 21.63 dB | met | extracted core | conversion, tt, 27 C, 3.3 V |
+| function | at least 15 dB | 21.63 dB | met at every corner (worst 20.98 dB) | extracted core | conversion, each corner's own supply and temperature |
+| stability | at least 45 deg | 45.6 deg | met at every corner (worst 45.6 deg) | extracted core | loop, tt, 27 C, 3.3 V |
+| iip3 (stretch) | at least -4 dBm | -2.42 dBm | missed at slow_cold (-4.06 dBm) | model | model, tt, 27 C, 3.3 V, two tones of -30 dBm, worse product |
+| nf_ssb (stretch) | at most 15 dB | 15.70 dB (estimate) | missed at tt and fast_hot (14.62 to 17.10 dB) | extracted core | noise, tt, 27 C, 3.3 V |
 
-The drawn core has a configuration of its own, signoff/mixer_core.toml, which the same .ci/run runs with
-`signoff run signoff/mixer_core.toml -j 8`: DRC clean (the kit's KLayout deck), LVS matched, capacitance
-extracted, and the layout fault caught. Its S11 row is open, because the s11 bench runs the whole chain and
-the other blocks are not drawn. The same S11 on the extracted core is -14.8 dB at tt, 27 C and -13.11 dB at
-worst. The core is 187.7 x 93.2 um (17,529 um2, reported only). doc/layout.md has the floorplan, the
-matching and the extracted capacitance against the estimates it replaced.
+The drawn core has a configuration of its own, signoff/mixer_core.toml: DRC clean (the kit's KLayout deck), LVS
+matched, capacitance extracted, and the layout fault caught. Its S11 row is open, because the s11 bench runs
+the whole chain and the other blocks are not drawn. The same S11 on the extracted core is -15.56 dB at tt,
+27 C and -13.31 dB at worst. The core is 187.7 x 93.2 um (17,529 um2, reported only). doc/layout.md has the
+floorplan, the matching and the extracted capacitance against the estimates it replaced.
 
 The same run catches both planted circuit faults (tests/faults). A start-up pull-up whose gate is tied the
-wrong way leaves the chain off, -35 to -37 dB of gain after the supply ramp, and fails the startup row. The
-bias's injection mirror drawn as ten units instead of one starves the quad at large signal, so the fitted
-model's P1dB falls to -24.2, -25.2 and -18.1 dBm at tt, slow_cold and fast_hot and fails the p1db row.
+wrong way leaves the chain off after the supply ramp and fails the startup row. The bias's injection mirror
+drawn as ten units instead of one starves the quad at large signal, so the fitted model's P1dB fails the
+p1db row.
 
 The project adds its own rows in signoff/mixer.toml, judged in the same run:
 
 | row | limit | tt figure | status | netlist | bench and point |
 |---|---|---|---|---|---|
-| if_flatness | at most 0.2 dB | 0.069 dB | missed at 12 of 27 points after three attempts (worst 0.685 dB at slow_cold, 125 C, 3.6 V); met at each corner's own point (worst 0.114 dB) | extracted core | if_path, tt, 27 C, 3.3 V |
-| if_gain | within 0.3 dB | -0.018 dB | met at every point (-0.023 to -0.016 dB) | extracted core | if_path, tt, 27 C, 3.3 V |
-| if_input_cm | 1.9 to 2.45 V | 2.17 V | met at every corner (2.05 to 2.25 V) | extracted core | conversion, tt, 27 C, 3.3 V |
-| compression | at least -1 dB | -0.09 dB | met at every corner (-0.25 to +0.17 dB) | extracted core | compression, tt, 27 C, 3.0 V |
-| quad_trough | at least 20 uA | 4.8 uA | missed (0.25 uA at slow_cold, -40 C) | extracted core | vce, tt, 27 C, 3.6 V |
-| if_level_sigma | at most 10 mV | 11.3 mV | missed after three attempts (11.3 to 11.8 mV) | extracted core | level, tt, mismatch samples 1-10 |
-| iip3_error | within 2 dB | +1.22 dB | missed at slow_cold after three attempts (-3.89 dB; +1.61 dB at fast_hot) | model against extracted core | model, tt, 27 C, 3.3 V, two tones at -20 dBm |
-| iip3_transistor (stretch) | at least -4 dBm | 2.16 dBm | met at every corner (worst -1.63 dBm) | extracted core | model, tt, 27 C, 3.3 V, two tones at -20 dBm |
+| if_flatness | at most 0.2 dB | 0.130 dB | missed at 8 of 27 points, every one at slow_cold (worst 0.285 dB at -40 C, 3.6 V) | extracted core | if_path, tt, 27 C, 3.3 V |
+| if_gain | within 0.3 dB | -0.016 dB | met at every point (-0.027 to +0.159 dB) | extracted core | if_path, tt, 27 C, 3.3 V |
+| if_input_cm | 1.73 to 2.49 V | 2.04 V | met at every point (1.83 to 2.17 V) | extracted core | conversion, tt, 27 C, 3.3 V |
+| compression | at least -1 dB | +0.20 dB | met at every point (-0.16 to +0.55 dB) | extracted core | compression, tt, 27 C, 3.0 V |
+| quad_trough | at least 20 uA | 37.3 uA | missed at -40 C (8.97 uA at slow_cold) | extracted core | vce, tt, 27 C, 3.6 V |
+| if_level_sigma | at most 10 mV | 16.1 mV | missed (15.1 to 18.3 mV) | extracted core | level, tt, mismatch samples 1-10 |
+| iip3_error | within 2 dB | -0.03 dB | met at every corner (-0.03 to +1.96 dB) | model against extracted core | model, tt, 27 C, 3.3 V, two tones of -20 dBm, 80 MHz product |
+| iip3_error_upper | within 2 dB | +1.83 dB | missed at slow_cold (+4.47 dB) and fast_hot (+2.88 dB) | model against extracted core | model, tt, 27 C, 3.3 V, two tones of -20 dBm, 140 MHz product |
+| iip3_transistor (stretch) | at least -4 dBm | -2.89 dBm | missed at slow_cold (-5.72 dBm) | extracted core | model, tt, 27 C, 3.3 V, two tones of -30 dBm, worse product |
+| if_amp_margin | at least 10 dB | +3.01 dB | missed at every corner (-2.25 to +3.77 dB) | extracted core | model, tt, 27 C, 3.3 V, least of both products at -30 and -20 dBm |
 
-The IF path rows run at every supply and temperature that the gain row runs, 27 points. Beside the rows the
-benches print figures that no row judges, at tt, 27 C unless named: the LO drive at the quad bases (0.250 V
-peak differential at 3.3 V, 0.177 V at slow_cold, -40 C and 0.348 V at fast_hot, 125 C), the IF output level
-(1.297 V), the five largest noise contributors, named by instance, model and nets (Q7 and Q6 of the core, then
-the IF amplifier's gain resistors), the model's gain at -16 dBm beside the transistor chain's, the transistor
-chain's IIP2 (30.1 dBm; 25.8 dBm at fast_hot) and the IIP3 of its 140 MHz product, and the margin of each loop,
-each broken inside the whole chain at a device found by its nets (IF signal 57.1 deg, IF level 82.9 deg, IF
-output current 84.4 deg, rail 76.6 deg at 1.4 mA and 79.8 deg at 3.5 mA, CTAT 79.3 deg), with the PTAT core's
-loop of positive feedback at -9.96 dB at most. The isolation bench reads down to about 117 dB, where the end
-points of its window leak twice the LO frequency into the LO bin, and the solver's own floor is near 167 dB
-(`make isolation-floor`, tt, 27 C, 3.3 V, schematic), so every isolation figure above lies well clear of both.
+The IF path rows and if_input_cm run at every supply and temperature that the gain row runs, 27 points.
+Beside the rows the benches print figures that no row judges, at tt, 27 C unless named: the LO drive at the
+quad bases (0.250 V peak differential at 3.3 V, 0.178 V at slow_cold, -40 C and 0.348 V at fast_hot, 125 C),
+the IF output level (1.296 V), the five largest noise contributors, named by instance, model and nets (Q7 and
+Q6 of the core, then the IF amplifier's fold PMOS and Re7), the model's gain at -16 dBm beside the transistor
+chain's, each block's share of the supply power (the IF amplifier 21.1 mW, the LO buffer 4.6 mW, the core
+4.0 mW, the bias 1.9 mW, the rail 0.1 mW), the transistor chain's IIP2 (20.9 dBm; 4.7 dBm at slow_cold), the
+IIP3 of each product at -30 and -20 dBm a tone with the slope between, for the transistors at if_out, the
+collectors and the model, and the margin of each loop, each broken inside the whole chain at a device found by
+its nets (IF signal 45.6 deg, IF output current 84.4 deg, rail 75.9 deg at 1.4 mA and 79.5 deg at 3.5 mA, CTAT
+79.3 deg), with the PTAT core's loop of positive feedback at -9.96 dB at most. The isolation bench reads down to
+about 117 dB, where the end points of its window leak twice the LO frequency into the LO bin, and the solver's
+own floor is near 167 dB (`make isolation-floor`, tt, 27 C, 3.3 V, schematic), so every isolation figure above
+lies well clear of both.
 
 Open items, with their figures or reasons, are listed in signoff/pending, which CI prints. The crossings of
 process, passives, supply and temperature outside the three corners are run by `make crossings`, outside CI,
-and doc/crossings.md holds their figures. There quad_trough misses cold, and if_flatness reaches 0.48 dB at
-ff_wcs, 125 C, which is listed as crossing_if_flatness. doc/port_note.md says what changed from the original
+and doc/crossings.md holds their figures from the IF amplifier before this one; they were not run again on
+this tree, which is listed as crossing_if_flatness. doc/port_note.md says what changed from the original
 design.
 
 ## Set-up and use
@@ -110,9 +114,9 @@ make model            # build/model/comet_mixer.osdi from model/comet_mixer.va (
 make plots            # redraws the datasheet's plots from a sign-off run (PLOT_RUN=build/signoff/mixer)
 ```
 
-`make tt` exits non-zero while a row that it runs is missed; today that is quad_trough from the vce bench.
-`make signoff` runs the model bench too, which takes 4.5 to 6.5 minutes a corner on one core (it prints its own
-seconds).
+`make tt` exits non-zero while a row that it runs is missed; today that is if_flatness, quad_trough, if_amp_margin and iip3_error_upper.
+`make signoff` runs the model bench too, which takes about 4 minutes a corner on at most two cores (it prints its own
+minutes).
 `.ci/run` runs the tests, builds the layout and the model, runs `signoff run` on every configuration in
 signoff/, prints the open items and its elapsed minutes. The IP holds no logic, so there is no logic bench, no Verilog and no
 OpenROAD flow.

@@ -14,12 +14,49 @@ Figures name the run that gave them; "sandbox" means a plain ngspice deck run ou
   cuts the branch off once Vbe grows cold. The fix is the replica stack in the bias, so vcb tracks both Vbe
   drops and the PTAT current; the s11 bench now runs the whole chain.
 
+- **At 0.5 mA a branch the input stage bought no IIP3 at slow_cold.** The first rework ran each branch at
+  0.5 mA with R1 at 40 ohm, R2 at 24 ohm and Re at 20 ohm, so that 1/gm fell from 70 to 52 ohm of the
+  100 ohm. In its sign-off run (`signoff run signoff/mixer.toml -j 8`, core extracted) the collectors'
+  IIP3 at -30 dBm a tone read -4.39 dBm on both products at slow_cold, the chain at if_out -4.95 and
+  -5.71 dBm, and the model -4.40 dBm against the -4 dBm of the iip3 row. Between -30 and -20 dBm the
+  collectors' product grows 2.5 dB per dB, so it is not a cubic that the degeneration alone sets. Two more
+  branch currents, each on the two_tone bench changed to -30 dBm a tone at reltol 1e-5, at slow_cold, with
+  every block a schematic, and the noise bench at fast_hot (sandbox copies, `signoff sim
+  signoff/mixer.toml two_tone --corner slow_cold --schematic`, and `noise --corner fast_hot --schematic`):
+
+  | input stage | IIP3 lower / upper | nf_ssb at fast_hot |
+  |---|---|---|
+  | 0.5 mA, R1 40 ohm, R2 24 ohm, Re 20 ohm (first rework) | -4.16 / -5.32 dBm | 17.06 dB |
+  | 0.6 mA, R1 47 ohm, R2 27 ohm, Re 20 ohm | -3.64 / -4.74 dBm | 17.24 dB |
+  | 0.6 mA, R1 47 ohm, R2 17 ohm, Re 30 ohm | -3.57 / -4.76 dBm | 16.97 dB |
+
+  We kept the last, with the vcb replica on 15 PTAT units. With the core redrawn and extracted it gives
+  -4.80 / -5.72 dBm at if_out, -4.05 / -4.05 dBm at the collectors and -4.06 dBm on the model at
+  slow_cold (sign-off run), so the iip3 row still misses by 0.06 dB and stays listed, as does
+  iip3_transistor. The power rose from 30.9 to 31.7 mW at tt, and the gain spread from 2.58 to 2.81 dB.
+- **nf_ssb stays above 15 dB at fast_hot.** The IF amplifier with gate inputs took its 5 kohm units off
+  the collectors, and with them the largest amplifier contributors. The first cut (0.5 mA a branch) read
+  17.23 dB at fast_hot with the core extracted, the two branch currents above 17.24 and 16.97 dB on the
+  schematic, and the kept stage 17.10 dB extracted (15.70 dB at tt, 14.62 dB at slow_cold, sign-off run).
+  Q7 and Q6 now lead at fast_hot (12.8 and 12.5 nV/rtHz at if_out), then the amplifier's fold PMOS XMF2
+  and XMF1 (10.2 and 9.7 nV/rtHz) and Re7 (9.9 nV/rtHz). Re is capped by R2 = R1 - Re, which the kept
+  stage has brought down to 17 ohm. The row is listed with its figures.
+- **The collectors' common mode fell to 1.83 V at 0.6 mA a branch.** The quad carries 0.56 mA a side at
+  tt, 27 C, and the if_input_cm row still held the earlier amplifier's range, 1.9 to 2.45 V. The input_range
+  bench (`make input-range`) sweeps the collectors' common mode at all 27 points and holds the gain within
+  0.1 dB of its 2.1 V value from 1.62 V (slow_cold, 125 C, 3.0 V) up to 2.59 V (fast_hot, 125 C, 3.0 V).
+  The row now takes 1.73 to 2.49 V, 0.1 V inside that range, and reads 1.827 to 2.174 V.
+
 ## Quad
 
 - **The quad's trough current is 3.4 uA at tt with the RF at -16 dBm, against the 20 uA we aim for.** The
   branches themselves dip only to 76 uA (Q5) and 82 uA (Q7). With the injection removed the trough is still
   7.1 uA, so the dip comes from the current that charges the capacitance at A and B as the emitters follow
   the LO crossings, not from the injection. Not fixed yet. The row quad_trough stays open with its figure.
+- **At 0.6 mA a branch the trough still misses at -40 C.** The injection stayed at 38 uA a side, 6% of the
+  branch, so the quad took the added current. The trough is 37.3 uA at tt, 27 C and at least 26.1 uA at
+  27 and 125 C at every corner, but 11.9 uA at tt, -40 C, 8.97 uA at slow_cold, -40 C and 17.8 uA at
+  fast_hot, -40 C (vce bench, 3.6 V, sign-off run). The row stays listed.
 
 ## Bias
 
@@ -171,6 +208,48 @@ Figures name the run that gave them; "sandbox" means a plain ngspice deck run ou
   gain row runs, and the miss is listed (signoff/pending); the IF amplifier with gate inputs that the noise
   figure asks for is to take it up.
 
+The amplifier above was replaced by one with gate inputs on the collectors, two degenerated NMOS pairs on
+one folded cascode (the second pair on if_out and vref, each lifted by a PMOS follower). The entries below
+are on that amplifier.
+
+- **The amplifier's own products reach the chain's at -20 dBm a tone.** The row if_amp_margin asks for
+  10 dB between the chain's third-order product at if_out and the amplifier's own, driven alone at the
+  collectors' swing. The sign-off run gives a least margin of +3.01 dB at tt, -2.25 dB at slow_cold and
+  +3.77 dB at fast_hot, each at -20 dBm a tone, and 8.2, 8.0 and 4.4 dB at -30 dBm. At slow_cold the
+  amplifier's products are -25.7 / -22.3 dBc at -20 dBm and grow 4.5 dB per dB, so it clips. Probed at
+  slow_cold, -40 C, 3.0 V (the model bench's if_tones deck, sandbox), the follower lifts if_out by 1.04 V,
+  so at the top of the 0.51 to 2.19 V swing shift_out would need 3.23 V. It stops at 2.99 V, with XMSO out
+  of saturation. Pair 1 sees up to 0.77 V across its inputs against 0.68 V across its degeneration (1.5 kohm
+  at 0.45 mA), so it steers fully as well. The top clip is one-sided, so the transistor chain's IIP2 falls
+  to 4.7 dBm at slow_cold (20.9 dBm at tt). Five changes, each on the same deck at slow_cold:
+
+  | change | -30 dBm a tone, lower / upper | -20 dBm a tone, lower / upper |
+  |---|---|---|
+  | none (kept) | -61.7 / -56.6 dBc | -25.7 / -22.3 dBc |
+  | XCC 0.25 pF | -61.4 / -56.0 dBc | -23.2 / -19.5 dBc |
+  | tails 0.6 mA, fold PMOS 138 um | -62.8 / -57.6 dBc | -25.1 / -21.8 dBc |
+  | XR1 and XR2 2.2 kohm | -62.7 / -57.9 dBc | -28.6 / -25.9 dBc |
+  | both of the last two | -63.3 / -58.4 dBc | -28.1 / -25.5 dBc |
+  | XMSO and XMSR 96 um | -52.9 / -50.5 dBc | -21.8 / -19.2 dBc |
+
+  None gains more than 3.6 dB, while the row needs about 12 dB at slow_cold. A 1.7 V peak-to-peak swing
+  with its top at 2.19 V and a 1.04 V lift does not fit under 3.0 V, so the row is listed.
+- **The IF path droops at slow_cold.** On the amplifier with gate inputs if_flatness read 4 of 27 points
+  over 0.2 dB at 0.5 mA a branch (worst 0.240 dB) and 8 of 27 at 0.6 mA, every slow_cold point but
+  125 C, 3.0 V (worst 0.285 dB at -40 C, 3.6 V, sign-off run). At that point the collector voltage droops
+  0.15 dB at 100 MHz and the amplifier 0.15 dB. At tt, 27 C, 3.3 V the collectors droop 0.22 dB and the
+  amplifier peaks 0.12 dB, and at fast_hot, 125 C, 3.0 V 0.35 dB and 0.40 dB (if_path decks with both
+  read out, sandbox). The amplifier's closed loop still moves with process, so the row stays listed. Less
+  compensation would lift slow_cold, but the stability row's least margin is 45.6 deg at tt against 45 deg.
+- **The IF level's sigma rose from 11.3 to 16.1 mV.** The amplifier with gate inputs carries the offset of
+  both pairs, the fold and its mirror to if_out at unity gain, where the resistor network had divided part
+  of it. Over 10 samples it reads 16.1 mV at tt, 15.1 mV at slow_cold and 18.3 mV at fast_hot (level bench,
+  sign-off run). No attempt on this amplifier yet; the row stays listed.
+- **2.9 mW had gone to 0.2 dB of peaking.** The old amplifier's level follower ran at 1.2 mA. The amplifier
+  with gate inputs has none, and the power at tt fell from 33.9 to 30.9 mW. The kept input stage then added
+  0.1 mA a branch with its replica, and the supply takes 31.7 mW: the IF amplifier 21.1 mW, the LO buffer
+  4.6 mW, the core 4.0 mW, the bias 1.9 mW and the rail 0.1 mW (power bench, sign-off run).
+
 ## Benches
 
 - **The noise bench stopped with 'no data saved for Noise analysis'.** The transient's .save list applies to
@@ -213,6 +292,14 @@ Figures name the run that gave them; "sandbox" means a plain ngspice deck run ou
   prints load_heavy_ma. deck::run now writes ngspice's output to NAME.log and its messages to NAME.err, and
   checks both for error lines. The loop bench then reads a signal-loop margin of 47.38 degrees at fast_hot
   (`signoff sim signoff/mixer.toml loop --corner fast_hot`, schematic).
+
+- **The sign-off took 33 minutes once the model bench read its tones at -30 dBm.** `make signoff` took
+  33.1 minutes on 8 cores: 22.8 for the chain's rows and 10.1 for the planted faults, whose p1db fault
+  runs the model bench again at three corners. The bench took 8.5 to 11.1 minutes a corner, its two-tone
+  deck 4.6 minutes of that. It now starts the two-tone deck first and runs it beside the others, and the
+  conversion and compression benches take 4 ps steps, which move the gain by 0.005 dB and the compression
+  by 0.001 dB (tt and slow_cold, sandbox). The model bench then takes 4.1 minutes at tt with the same
+  figures.
 
 ## Layout
 
@@ -329,6 +416,34 @@ Figures name the run that gave them; "sandbox" means a plain ngspice deck run ou
 
   The input stage is unchanged, and the transistors' figure at if_out moved with the IF amplifier's own
   products, which the model does not hold.
+
+- **At -30 dBm a tone the two-tone runs sit near the solver's floor.** The products lie 50 to 60 dB under
+  the tones, so the -30 dBm run takes reltol 1e-5 and 25 ns of settling. Run once more at 1e-6 (the model
+  bench's two_tone deck, -30 dBm only, slow_cold, -40 C, 3.0 V, core extracted, sandbox), each product moved
+  by less than 0.1 dB:
+
+  | signal | product | reltol 1e-5 | reltol 1e-6 |
+  |---|---|---|---|
+  | if_out | lower (80 MHz) | -4.805 dBm | -4.864 dBm |
+  | if_out | upper (140 MHz) | -5.724 dBm | -5.758 dBm |
+  | collectors | lower | -4.050 dBm | -4.121 dBm |
+  | collectors | upper | -4.046 dBm | -4.132 dBm |
+
+  The 1e-6 run took 4.8 minutes on one core, against 2.7 minutes for the 1e-5 run within the sign-off.
+- **Steps of 4 ps on the fit's -30 dBm one-tone run moved the model's IIP3 by 1.2 dB.** To shorten the
+  sign-off we tried that run at 4 ps (`signoff sim signoff/mixer.toml model --corner tt`). The chain's gain
+  moves by only 0.005 dB at 4 ps, but the fit takes g5 and the current limit from gains a few hundredths of
+  a dB apart: g5 went from 6.98 to -14.4, the limit from 4.9 mA to none, the model's IIP3 from -2.42 to
+  -1.26 dBm and its P1dB from -10.20 to -10.60 dBm, and iip3_error_upper from +1.83 to +2.08 dB. That run
+  keeps 2 ps.
+- **iip3_error_upper misses at slow_cold and fast_hot.** The model now carries the cubic, charge and
+  envelope terms fitted from the magnitude and phase of both collector products at -30 dBm, and the charge
+  and envelope terms come out at zero where the runs do not fix them. Against the transistors at two tones
+  of -20 dBm (sign-off run) the lower product is held at every corner (-0.03, +1.96 and +1.15 dB at tt,
+  slow_cold and fast_hot), but the upper one is +1.83, +4.47 and +2.88 dB off (limit 2 dB). At slow_cold
+  the transistors' upper product reads -8.53 dBm at -20 dBm against -1.81 dBm at the collectors: the IF
+  amplifier's own product sets it (row if_amp_margin, -0.74 dB on that product), and the model, fitted at
+  the collectors, does not hold the amplifier's clipping. No further fit was tried, and the row is listed.
 
 ## Datasheet
 

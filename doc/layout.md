@@ -21,7 +21,7 @@ vertical centre line, so A and B run as mirror images from the quad down to Q5, 
   bases with equal length.
 - Input row: a dummy, Q5 x4, Q6 x4, Q7 x4 and a dummy, all in one orientation. Re6 and Re7 sit side by side
   between two dummies.
-- R1 and R2 are each two w=1 um halves in parallel, placed R1 R2 R2 R1 between dummies. The loads are drawn
+- R1 and R2 are each two w=1 um halves in parallel (12.4 and 3.55 um long), placed R1 R2 R2 R1 between dummies. The loads are drawn
   the same way, RLp RLn RLn RLp between dummies, above the quad. Rbp and Rbn sit side by side between dummies
   next to the 1 pF bypass.
 - Injection: the seven PMOS in one row, ordered A B B diode A A B, with a dummy PMOS at each end. A and B each
@@ -54,15 +54,15 @@ it. lop_q and lon_q leave the quad to the right, towards the base-bias pair.
 deck), LVS matched and capacitance extracted. The planted fault, crossed collector straps in the quad
 (tests/faults/quad_collectors_crossed.patch), is caught by LVS.
 
-S11 on the extracted core, from the s11 bench of that run (the whole chain, other blocks as schematics):
+S11 on the extracted core, from the s11 bench of `make signoff` (the whole chain, other blocks as schematics):
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | -14.87 dB | -14.82 dB | -14.38 dB |
-| slow_cold | -14.29 dB | -13.92 dB | -13.15 dB |
-| fast_hot | -14.56 dB | -14.92 dB | -15.10 dB |
+| tt | -15.23 dB | -15.56 dB | -14.73 dB |
+| slow_cold | -15.37 dB | -14.84 dB | -13.31 dB |
+| fast_hot | -14.01 dB | -15.11 dB | -15.61 dB |
 
-Each figure holds at both 3.0 and 3.6 V within 0.002 dB. The limit is -10 dB. The run's verdict is not a
+Each figure holds at both 3.0 and 3.6 V within 0.01 dB. The limit is -10 dB. The run's verdict is not a
 pass, because the s11 bench also holds bias, rail, lo_buffer and if_amp, which have no layout, and a row of
 kind analog must run on extracted netlists only.
 
@@ -74,9 +74,9 @@ outside the core (35 fF on rf, 30 fF on each IF route, 15 fF on each LO route) s
 | net | estimate replaced | extracted, total | extracted, to vss |
 |---|---|---|---|
 | rf | 25 fF (MIM bottom plate) | 30.6 fF | 26.2 fF |
-| x_in | 20 fF | 14.3 fF | 8.9 fF |
-| q5e | 10 fF | 7.2 fF | 4.4 fF |
-| q6c | 15 fF | 14.1 fF | 9.7 fF |
+| x_in | 20 fF | 14.3 fF | 9.0 fF |
+| q5e | 10 fF | 8.9 fF | 6.2 fF |
+| q6c | 15 fF | 14.1 fF | 9.8 fF |
 | a | 20 fF | 19.6 fF | 7.4 fF |
 | b | 20 fF | 19.8 fF | 7.8 fF |
 | ifp | none in the core | 7.0 fF | 3.7 fF |
