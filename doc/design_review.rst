@@ -335,8 +335,8 @@ blocks schematics); "sandbox" marks a copy of a bench's deck run on its own.
      - iip3 and iip3_transistor read the worse product at -30 dBm a tone. The -20 dBm figures and the
        slope between the levels are printed beside them, per product, for the transistors, the collectors
        and the model.
-     - Sign-off run: transistor slopes 2.96 to 3.56 dB per dB at if_out. iip3 -2.42, -4.06 and +2.92 dBm
-       (model), iip3_transistor -2.89, -5.72 and +0.51 dBm at tt, slow_cold and fast_hot. Both miss at
+     - Sign-off run: transistor slopes 2.99 to 3.68 dB per dB at if_out. iip3 -2.37, -4.07 and +2.82 dBm
+       (model), iip3_transistor -2.92, -5.87 and +0.32 dBm at tt, slow_cold and fast_hot. Both miss at
        slow_cold and are listed.
    * - H2
      - high
@@ -344,14 +344,14 @@ blocks schematics); "sandbox" marks a copy of a bench's deck run on its own.
      - The model bench drives the IF amplifier alone with two IF tones at the collectors' swing for -30 and
        -20 dBm a tone and prints its products, their slope and the margin to the chain's (row
        if_amp_margin, 10 dB).
-     - Not closed. Sign-off run: least margin +3.01, -2.25 and +3.77 dB at tt, slow_cold and fast_hot; at
+     - Not closed. Sign-off run: least margin +2.46, -2.35 and +3.46 dB at tt, slow_cold and fast_hot; at
        slow_cold the amplifier's second pair clips at the top of the swing (doc/failures.md). Listed.
    * - H3
      - high
      - 1/gm was 70 of each branch's 100 ohm, so the input stage had no linearity margin.
      - 0.6 mA a branch, 1/gm about 43 ohm, R1 47 ohm, R2 17 ohm, Re 30 ohm, the vcb replica on 15 PTAT
        units.
-     - Sign-off run: collectors' IIP3 at -30 dBm -1.24, -4.05 and +2.94 dBm at tt, slow_cold and fast_hot
+     - Sign-off run: collectors' IIP3 at -30 dBm -1.21, -4.06 and +2.93 dBm at tt, slow_cold and fast_hot
        (was -4.39 at slow_cold at 0.5 mA). Every locked row met at every corner; S11 worst -13.31 dB.
    * - H4
      - medium
@@ -364,41 +364,42 @@ blocks schematics); "sandbox" marks a copy of a bench's deck run on its own.
      - The IF path was flat only at the corners' own points (12 of 27 points missed).
      - The amplifier's gain is the ratio of two matched pairs, and its tails run on PTAT current so the
        pairs' gm holds over temperature.
-     - Not closed. Sign-off run: if_flatness misses at 8 of 27 points, all at slow_cold, worst 0.285 dB;
-       tt and fast_hot within 0.180 dB. Listed.
+     - Not closed. Sign-off run: if_flatness misses at 4 of 27 points, all at 125 C, worst 0.267 dB at
+       fast_hot, 3.0 V; every slow_cold point met. Listed.
    * - J1
      - high
      - The injection cannot take the added branch current off the quad without cutting it off at -16 dBm.
      - The injection stays at 38 uA a side, 6% of the branch, so the quad carries 0.56 mA a side at tt,
        27 C. if_input_cm takes the amplifier's input range from a DC sweep at all 27 points (1.62 to
        2.59 V) less 0.1 V each side.
-     - Sign-off run: compression -0.16 to +0.55 dB; collectors at 1.827 to 2.174 V. quad_trough meets at
+     - Sign-off run: compression -0.12 to +0.58 dB; collectors at 1.827 to 2.174 V. quad_trough meets at
        27 and 125 C and misses at -40 C (8.97 uA worst), listed.
    * - J2
      - high
      - A larger rsil share of the branch brings rsil's corner and tempco into the gain spread.
      - The spread was run at all 27 points before the 0.6 mA stage was kept.
-     - Sign-off run: gain 20.04 to 22.85 dB, spread 2.81 dB against 4 dB (2.58 dB at 0.5 mA).
+     - Sign-off run: gain 20.24 to 22.95 dB, spread 2.71 dB against 4 dB (2.58 dB at 0.5 mA, 2.81 dB at
+       0.6 mA before the IF amplifier's nulling resistor changed).
    * - J3
      - high
      - At -30 dBm a tone the products sit near the benches' numerical floor.
      - The -30 dBm two-tone run takes reltol 1e-5 and 25 ns of settling, as the -20 dBm run does. The model
        bench prints its minutes.
      - Recorded once at slow_cold (sandbox): 1e-5 and 1e-6 agree within 0.09 dB on each product at if_out
-       and at the collectors (doc/failures.md). Model bench 4.1 minutes at tt.
+       and at the collectors (doc/failures.md). Model bench 6.2 to 7.4 minutes a corner within the sign-off run.
    * - J4
      - medium
      - The IF amplifier's margin was set at a level other than the row's.
      - The margin is read at both levels, with IF tones at the collectors' swing for each, and the
        amplifier's slope is printed.
-     - Sign-off run: amplifier slope 3.3 to 4.5 dB per dB; worse-product margin 8.2, 8.0 and 4.4 dB at
-       -30 dBm and +3.0, -2.3 and +3.8 dB at -20 dBm.
+     - Sign-off run: amplifier slope 3.3 to 4.6 dB per dB; worse-product margin 7.5, 7.2 and 4.2 dB at
+       -30 dBm and +2.5, -2.4 and +3.5 dB at -20 dBm.
    * - J5
      - medium
      - A cubic with a charge term gives two equal products, while the transistors' differ.
      - Cubic, charge and envelope terms fitted from the magnitude and phase of both collector products at
        -30 dBm; a term that the runs do not fix stays at zero. iip3_error and iip3_error_upper judge each
        product at -20 dBm.
-     - Sign-off run: iip3_error -0.03, +1.96 and +1.15 dB, met; iip3_error_upper +1.83, +4.47 and
-       +2.88 dB, missed at slow_cold and fast_hot and listed, since there the amplifier's own product
-       sets the transistors' upper product.
+     - Not closed. Sign-off run: iip3_error +0.10, +2.67 and +1.21 dB and iip3_error_upper +2.21, +5.24
+       and +3.11 dB at tt, slow_cold and fast_hot, both listed: the amplifier's own products, which the
+       model does not hold, set the transistors' figures at -20 dBm, most of all at slow_cold.

@@ -245,3 +245,31 @@ the flatness (0.176 dB at worst). The miss stays
 listed as crossing_if_flatness; the sign-off run itself now runs the flatness row at every supply and
 temperature of each corner and lists that miss too (mixer:spec:if_flatness).
 
+
+## Fifth pass: the reworked input stage and the IF amplifier with gate inputs
+
+The input stage now runs at 0.6 mA a branch and the IF amplifier takes the collectors on its gates. We ran
+`make crossings` on that tree (output in build/crossings), the core extracted and the other blocks
+schematics. Its first run, with the amplifier's nulling resistor at 1 kohm, read 44.7 deg at slow_cold_high
+and was stopped there; the resistor went to 0.75 kohm (doc/failures.md, IF amplifier), and the table is from
+the run after that change.
+
+| row | limit | worst at the crossings | where |
+|---|---|---|---|
+| s11 | at most -10 dB | -13.31 dB | ff_wcs, 125 C, 3.0 V |
+| gain, function | at least 15 dB | 20.16 dB | ff_wcs, 125 C, 3.6 V |
+| gain_peak (stretch) | at most 40 dB | 22.99 dB | ss_bcs, -40 C, 3.0 V |
+| vce_peak | at most 1.5 V | 1.424 V | ff_wcs, 125 C, 3.6 V |
+| startup | at least 15 dB | 20.07 dB | ff_wcs, 125 C, 3.6 V |
+| stability | at least 45 deg | 50.8 deg | ss_bcs, 125 C, 3.6 V |
+| if_flatness | at most 0.2 dB | 0.333 dB, missed | ss_bcs, 125 C, 3.0 V (also 0.267 dB at fast_hot_low and 0.243 dB at ss_bcs, 125 C, 3.6 V) |
+| if_gain | -0.3 to 0.3 dB | +0.470 dB, missed | ss_bcs, 125 C, 3.0 V |
+| if_input_cm | 1.73 to 2.49 V | 1.826 V | ss_bcs, 125 C, 3.0 V |
+| quad_trough | at least 20 uA | 8.75 uA | ff_wcs, -40 C, 3.6 V, missed at every -40 C point |
+
+Every crossing meets the locked rows. ff_wcs now meets the flatness (0.173 dB at worst), and the misses move
+to ss MOS with bcs passives, hot. There the IF gain at 1 MHz also reads +0.47 dB, against +0.16 dB at worst
+over the sign-off corners (slow_cold, 125 C, 3.0 V): the amplifier's closed-loop gain rests on the two pairs
+and the level shift of the second pair tracking, and they part hot on ss MOS. We have not yet found which
+device sets it. The three misses are listed as crossing_if_flatness, crossing_if_gain and
+crossing_quad_trough.

@@ -57,36 +57,36 @@ own point where it names one.
 | parameter | condition | min | typ | max | limit | netlist | bench |
 |---|---|---|---|---|---|---|---|
 | S11 at the rf pin | 5.0 to 6.5 GHz, 3.0 and 3.6 V | -15.61 dB | -15.56 dB | -13.31 dB | at most -10 dB | extracted core | s11 |
-| conversion gain | RF 5.8 GHz at -30 dBm, IF 100 MHz | 20.05 dB | 21.63 dB | 22.86 dB | at least 15 dB | extracted core | conversion |
-| gain spread | all corners, supplies and temperatures | | 2.81 dB | | at most 4 dB | extracted core | conversion |
-| gain after start-up | 10 us supply ramp, each corner's own point | 20.88 dB | 21.55 dB | 21.96 dB | at least 15 dB | extracted core | startup |
+| conversion gain | RF 5.8 GHz at -30 dBm, IF 100 MHz | 20.24 dB | 21.76 dB | 22.95 dB | at least 15 dB | extracted core | conversion |
+| gain spread | all corners, supplies and temperatures | | 2.71 dB | | at most 4 dB | extracted core | conversion |
+| gain after start-up | 10 us supply ramp, each corner's own point | 20.99 dB | 21.68 dB | 22.14 dB | at least 15 dB | extracted core | startup |
 | LO-to-RF isolation | 5.7 GHz, 10 mismatch samples a corner | 67.2 dB | 68.8 dB (worst sample) | 88.6 dB | at least 35 dB | extracted core | isolation |
 | peak Vce of any npn13G2 | 3.6 V, RF -16 dBm, LO on | 1.362 V | 1.381 V | 1.420 V | at most 1.5 V | extracted core | vce |
 | supply power | 3.3 V, 27 C, tt, LO on, RF off | | 31.7 mW | | at most 40 mW | extracted core | power |
-| phase margin, least of every loop | each corner's own point | 45.6 deg | 45.6 deg | 47.4 deg | at least 45 deg | extracted core | loop |
-| input P1dB | each corner's own point | -12.23 dBm | -10.20 dBm | -9.07 dBm | at least -16 dBm | model | model |
-| model gain less transistor gain | -30 dBm | -0.027 dB | -0.025 dB | -0.022 dB | within 1 dB | model and extracted core | model |
-| IIP3 (stretch) | 5.80 and 5.82 GHz, -30 dBm a tone, worse product | -4.06 dBm | -2.42 dBm | 2.92 dBm | at least -4 dBm (missed) | model | model |
+| phase margin, least of every loop | each corner's own point | 52.2 deg | 52.3 deg | 53.3 deg | at least 45 deg | extracted core | loop |
+| input P1dB | each corner's own point | -12.32 dBm | -10.27 dBm | -9.10 dBm | at least -16 dBm | model | model |
+| model gain less transistor gain | -30 dBm | -0.027 dB | -0.024 dB | -0.022 dB | within 1 dB | model and extracted core | model |
+| IIP3 (stretch) | 5.80 and 5.82 GHz, -30 dBm a tone, worse product | -4.07 dBm | -2.37 dBm | 2.82 dBm | at least -4 dBm (missed) | model | model |
 | SSB noise figure (stretch, estimate) | quad frozen in each state, LO buffer noise left out | 14.62 dB | 15.70 dB | 17.10 dB | at most 15 dB (missed) | extracted core | noise |
 
 The project adds rows of its own, judged in the same run.
 
 | parameter | condition | min | typ | max | limit | netlist | bench |
 |---|---|---|---|---|---|---|---|
-| gain compression | -16 dBm gain less -30 dBm gain, 3.0 V | -0.16 dB | +0.20 dB | +0.55 dB | at least -1 dB | extracted core | compression |
+| gain compression | -16 dBm gain less -30 dBm gain, 3.0 V | -0.12 dB | +0.23 dB | +0.58 dB | at least -1 dB | extracted core | compression |
 | quad trough current | least current at A and B, RF -16 dBm, 3.6 V | 8.97 uA | 37.3 uA | 161 uA | at least 20 uA (missed at -40 C) | extracted core | vce |
 | quad collector common mode | during conversion | 1.827 V | 2.039 V | 2.174 V | 1.73 to 2.49 V | extracted core | conversion |
 | IF amplifier gain | differential collectors to if_out, 1 MHz, whole chain | -0.027 dB | -0.016 dB | +0.159 dB | within 0.3 dB | extracted core | if_path |
-| IF path flatness | span from 1 Hz to 100 MHz, current at the quad collectors to if_out, whole chain | 0.090 dB | 0.130 dB | 0.285 dB | at most 0.2 dB (missed at 8 of 27 points) | extracted core | if_path |
+| IF path flatness | span from 1 Hz to 100 MHz, current at the quad collectors to if_out, whole chain | 0.064 dB | 0.105 dB | 0.267 dB | at most 0.2 dB (missed at 4 of 27 points) | extracted core | if_path |
 | IF output level, sigma | 10 mismatch samples, LO on, RF off | 15.1 mV | 16.1 mV | 18.3 mV | at most 10 mV (missed) | extracted core | level |
-| model IIP3 less transistor IIP3, 80 MHz product | 5.80 and 5.82 GHz, -20 dBm a tone | -0.03 dB | -0.03 dB | +1.96 dB | within 2 dB | model and extracted core | model |
-| model IIP3 less transistor IIP3, 140 MHz product | 5.80 and 5.82 GHz, -20 dBm a tone | +1.83 dB | +1.83 dB | +4.47 dB | within 2 dB (missed) | model and extracted core | model |
-| transistor IIP3 (stretch) | 5.80 and 5.82 GHz, -30 dBm a tone, worse product | -5.72 dBm | -2.89 dBm | 0.51 dBm | at least -4 dBm (missed) | extracted core | model |
-| IF amplifier product margin | chain's product less the amplifier's own, least of both products at -30 and -20 dBm | -2.25 dB | +3.01 dB | +3.77 dB | at least 10 dB (missed) | extracted core | model |
+| model IIP3 less transistor IIP3, 80 MHz product | 5.80 and 5.82 GHz, -20 dBm a tone | +0.10 dB | +0.10 dB | +2.67 dB | within 2 dB (missed) | model and extracted core | model |
+| model IIP3 less transistor IIP3, 140 MHz product | 5.80 and 5.82 GHz, -20 dBm a tone | +2.21 dB | +2.21 dB | +5.24 dB | within 2 dB (missed) | model and extracted core | model |
+| transistor IIP3 (stretch) | 5.80 and 5.82 GHz, -30 dBm a tone, worse product | -5.87 dBm | -2.92 dBm | 0.32 dBm | at least -4 dBm (missed) | extracted core | model |
+| IF amplifier product margin | chain's product less the amplifier's own, least of both products at -30 and -20 dBm | -2.35 dB | +2.46 dB | +3.46 dB | at least 10 dB (missed) | extracted core | model |
 
 The IF path rows run at 3.0, 3.3 and 3.6 V and -40, 27 and 125 C at every corner. The flatness is met at every
-tt and fast_hot point (at most 0.180 dB) and misses at every slow_cold point but 125 C, 3.0 V, where both the
-collector voltage and the IF amplifier droop at 100 MHz.
+slow_cold point and at 27 and -40 C, and misses at 125 C at fast_hot (0.267 dB at worst, 3.0 V) and at tt,
+3.0 V (0.213 dB), where the collectors droop at 100 MHz more than the IF amplifier peaks.
 
 The drawn core measures 187.7 by 93.2 um (17,529 um2). Area is reported only.
 
@@ -122,18 +122,18 @@ is missed. The amplifier carries the offset of both pairs, the fold and its mirr
 
 The noise figure is an estimate. ngspice has no periodic noise analysis, so the noise bench freezes the quad in
 each switching state with a DC split of its bases, runs .noise at 100 MHz in both, and takes the conversion gain
-from a running chain. The LO buffer's own noise is left out. The output noise is 32.4 nV/rtHz at tt, 29.9 at
-slow_cold and 35.9 at fast_hot, and the five largest contributors, averaged in power over the two states, are
+from a running chain. The LO buffer's own noise is left out. The output noise is 32.9 nV/rtHz at tt, 30.5 at
+slow_cold and 36.4 at fast_hot, and the five largest contributors, averaged in power over the two states, are
 below. The bench names each by its instance, model and nets, as extraction renumbers devices, and sums a
 device's parallel parts.
 
 | device | printed as | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| Q7 (mixer_core) | xcoref npn13g2 b q6c q7e vss | 12.65 | 12.70 | 12.78 |
-| Q6 (mixer_core) | xcoref npn13g2 q6c q6c q6e vss | 12.30 | 12.30 | 12.47 |
-| XMF2 (if_amp fold) | xiff sg13_hv_pmos fold_drive pfold vdd vdd | 9.08 | 8.25 | 10.24 |
-| XMF1 (if_amp fold) | xiff sg13_hv_pmos fold_mirror pfold vdd vdd | 8.81 | 8.04 | 9.73 |
-| Re7 (mixer_core) | xcoref rsil q7e vss vss | 8.46 | 7.25 | 9.92 |
+| Q7 (mixer_core) | xcoref npn13g2 b q6c q7e vss | 12.85 | 12.96 | 12.94 |
+| Q6 (mixer_core) | xcoref npn13g2 q6c q6c q6e vss | 12.50 | 12.54 | 12.63 |
+| XMF2 (if_amp fold) | xiff sg13_hv_pmos fold_drive pfold vdd vdd | 9.23 | 8.41 | 10.37 |
+| XMF1 (if_amp fold) | xiff sg13_hv_pmos fold_mirror pfold vdd vdd | 8.95 | 8.20 | 9.86 |
+| Re7 (mixer_core) | xcoref rsil q7e vss vss | 8.59 | 7.40 | 10.04 |
 
 All figures are nV/rtHz at if_out, from the sign-off run. The input stage's mirror sets the figure, and the
 IF amplifier's fold follows: nf_ssb is 15.70, 14.62 and 17.10 dB at tt, slow_cold and fast_hot, up to 2.1 dB
@@ -163,56 +163,58 @@ swings. The model is compared with the transistor chain on the gain at -30 dBm a
 | rin | 51.4 | 51.8 | 52.4 | ohm |
 | rlo | 66.1 | 58.7 | 76.1 | ohm |
 | gm | 18.90 | 18.54 | 18.70 | mA/V |
-| g3 | -0.211 | -0.417 | -0.081 | A/V3 |
-| g5 | 6.98 | 3.95 | -11.4 | A/V5 |
-| gq | -6.81 | -11.9 | -2.33 | pA s/V3 |
+| g3 | -0.211 | -0.418 | -0.081 | A/V3 |
+| g5 | 6.97 | 4.24 | -11.4 | A/V5 |
+| gq | -6.72 | -11.9 | -2.35 | pA s/V3 |
 | ge | not fixed (0) | not fixed (0) | not fixed (0) | |
-| isat | 4.89 | not fixed (unlimited) | not fixed (unlimited) | mA |
-| nin | 1.01 | | | |
+| isat | 4.91 | not fixed (unlimited) | not fixed (unlimited) | mA |
+| nin | 1.00 | | | |
 | vsw | 27.1 | 24.6 | 32.3 | mV |
-| zt | -1025 | -1095 | -966 | V/A |
-| fp | 570 | 552 | 519 | MHz |
-| vsat | 1.041 | 0.855 | 1.136 | V |
+| zt | -1046 | -1125 | -981 | V/A |
+| fp | 498 | 463 | 475 | MHz |
+| vsat | 1.049 | 0.860 | 1.143 | V |
 | nout | 100 | 100 | 100 | |
 | vout | 1.296 | 1.301 | 1.285 | V |
 
 These come from the model bench of the sign-off run, each corner's own supply and temperature. Where the runs
-do not fix a term the bench leaves it at its neutral value and says so. At -16 dBm the model gives 21.30, 21.63
-and 20.83 dB against the transistor chain's 21.35, 21.85 and 20.84 dB (tt, slow_cold, fast_hot).
+do not fix a term the bench leaves it at its neutral value and says so. At -16 dBm the model gives 21.43, 21.80
+and 20.94 dB against the transistor chain's 21.50, 22.08 and 20.95 dB (tt, slow_cold, fast_hot).
 
 The same runs give the transistor chain's own two-tone figures, beside the model's, in dBm. The slope is the
 growth of the product against the tone between -30 and -20 dBm, 3 dB per dB for a cubic.
 
 | figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| transistors at if_out: IIP3 at -30 dBm, 80 / 140 MHz product | -2.10 / -2.89 | -4.80 / -5.72 | 1.93 / 0.51 |
-| transistors at if_out: IIP3 at -20 dBm, 80 / 140 MHz product | -1.93 / -3.76 | -6.05 / -8.53 | 0.83 / -0.85 |
-| transistors at if_out: slope, dB per dB | 2.96 / 3.16 | 3.26 / 3.56 | 3.22 / 3.27 |
-| transistors at the collectors: IIP3 at -30 dBm | -1.24 / -1.21 | -4.05 / -4.05 | 2.94 / 2.92 |
+| transistors at if_out: IIP3 at -30 dBm, 80 / 140 MHz product | -2.02 / -2.92 | -4.76 / -5.87 | 1.90 / 0.32 |
+| transistors at if_out: IIP3 at -20 dBm, 80 / 140 MHz product | -2.03 / -4.09 | -6.77 / -9.28 | 0.78 / -1.05 |
+| transistors at if_out: slope, dB per dB | 2.99 / 3.23 | 3.42 / 3.68 | 3.22 / 3.27 |
+| transistors at the collectors: IIP3 at -30 dBm | -1.21 / -1.18 | -4.06 / -4.05 | 2.93 / 2.89 |
 | transistors at the collectors: IIP3 at -20 dBm | -0.63 / -0.62 | -1.83 / -1.81 | 2.61 / 2.63 |
-| model: IIP3 at -30 dBm | -2.42 / -2.33 | -4.06 / -4.03 | 2.92 / 2.92 |
-| model: IIP3 at -20 dBm | -1.96 / -1.92 | -4.09 / -4.06 | 1.98 / 2.02 |
-| transistors: IIP2, 20 MHz beat at -20 dBm | 20.9 | 4.7 | 31.5 |
+| model: IIP3 at -30 dBm | -2.37 / -2.33 | -4.07 / -4.04 | 2.82 / 2.93 |
+| model: IIP3 at -20 dBm | -1.93 / -1.88 | -4.10 / -4.04 | 2.00 / 2.06 |
+| transistors: IIP2, 20 MHz beat at -20 dBm | 20.2 | 4.0 | 31.5 |
 
 At slow_cold the chain's products at if_out are worse than the collectors' and steeper than a cubic, because
 the IF amplifier clips at the top of its swing at 3.0 V: driven alone at the collectors' swing, its own
-products lie only 8.0 dB under the chain's at -30 dBm and 2.3 dB over them at -20 dBm (doc/failures.md). The
+products lie only 7.2 dB under the chain's at -30 dBm and 2.4 dB over them at -20 dBm (doc/failures.md). The
 one-sided clip also sets the low IIP2 there. The model, fitted at the collectors, holds the 80 MHz product at
--20 dBm within 2 dB at every corner, but not the 140 MHz product at slow_cold and fast_hot.
+-20 dBm within 2 dB at tt and fast_hot, and the 140 MHz product at no corner.
 
 IIP2 over mismatch and the P1dB of the transistor chain are make targets outside CI, run on this tree:
-over 10 mismatch samples at tt the transistor chain's IIP2 spans 17.9 to 25.8 dBm, with a sigma of 2.49 dB
-(`make iip2`, the two_tone bench at -20 dBm a tone), against 20.9 dBm without mismatch. The same samples give
-an IIP3 at -20 dBm of -2.96 to -1.61 dBm on the 80 MHz product and -5.14 to -3.30 dBm on the 140 MHz product.
+over 10 mismatch samples at tt the transistor chain's IIP2 spans 17.0 to 25.0 dBm, with a sigma of 2.45 dB
+(`make iip2`, the two_tone bench at -20 dBm a tone), against 20.2 dBm without mismatch. The same samples give
+an IIP3 at -20 dBm of -3.27 to -1.67 dBm on the 80 MHz product and -5.62 to -3.60 dBm on the 140 MHz product.
 The input P1dB from a transistor level sweep (-20 to -4 dBm, each corner's own point, `make p1db-sweep`)
 stands beside the model's:
 
 | P1dB | tt | slow_cold | fast_hot | unit |
 |---|---|---|---|---|
-| transistors, level sweep | P1DB_TT | P1DB_SC | P1DB_FH | dBm |
-| model, sign-off run | -10.20 | -12.23 | -9.07 | dBm |
+| transistors, level sweep | -9.98 | -11.87 | -8.92 | dBm |
+| model, sign-off run | -10.27 | -12.32 | -9.10 | dBm |
 
-P1DB_SENTENCE
+Both are set by the IF output clipping, and the model lies 0.2 to 0.5 dB under the transistors. Past -6 dBm
+the fast_hot model's gain folds over, because its fifth-order term is negative there and the runs fix no
+current limit; that lies outside the -30 to -12 dBm that the fit reads.
 
 ![gain against RF input power](compression.png)
 
@@ -230,15 +232,16 @@ These stand in signoff/pending, which CI prints, with their figures.
 
 - quad_trough misses at -40 C (8.97 uA at slow_cold against 20 uA). The current that charges the emitter
   capacitance at A and B at each LO crossing sets it, and the compression row holds the -16 dBm gain within
-  0.55 dB of the -30 dBm gain.
-- if_flatness misses at 8 of 27 points, all at slow_cold (0.285 dB at worst).
+  0.58 dB of the -30 dBm gain.
+- if_flatness misses at 4 of 27 points, all at 125 C (0.267 dB at worst).
 - if_level_sigma reads 15.1 to 18.3 mV against 10 mV.
-- if_amp_margin misses at every corner (-2.25 to +3.77 dB against 10 dB), and iip3_error_upper at slow_cold
-  and fast_hot (+4.47 and +2.88 dB against 2 dB).
-- The stretch rows iip3 (-4.06 dBm from the model) and iip3_transistor (-5.72 dBm) miss at slow_cold, and
+- if_amp_margin misses at every corner (-2.35 to +3.46 dB against 10 dB), iip3_error at slow_cold (+2.67 dB
+  against 2 dB) and iip3_error_upper at every corner (+2.21 to +5.24 dB).
+- The stretch rows iip3 (-4.07 dBm from the model) and iip3_transistor (-5.87 dBm) miss at slow_cold, and
   nf_ssb misses at tt and fast_hot (up to 17.10 dB).
 - The S11 row of the drawn core's own configuration is not judged, because the s11 bench runs the whole chain
   and the other blocks are not drawn. The same S11 on the extracted core is met (worst -13.31 dB).
 - The quad is not yet the common-centroid quad that the specification asks for; it is redrawn with every
   block.
-- The crossings (`make crossings`, outside CI) were last run on the IF amplifier before this one.
+- At the crossings (`make crossings`, outside CI, doc/crossings.md) if_flatness reads 0.333 dB and the IF gain
+  +0.47 dB at ss_bcs, 125 C, 3.0 V, and quad_trough misses at -40 C.

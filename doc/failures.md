@@ -30,16 +30,17 @@ Figures name the run that gave them; "sandbox" means a plain ngspice deck run ou
   | 0.6 mA, R1 47 ohm, R2 27 ohm, Re 20 ohm | -3.64 / -4.74 dBm | 17.24 dB |
   | 0.6 mA, R1 47 ohm, R2 17 ohm, Re 30 ohm | -3.57 / -4.76 dBm | 16.97 dB |
 
-  We kept the last, with the vcb replica on 15 PTAT units. With the core redrawn and extracted it gives
-  -4.80 / -5.72 dBm at if_out, -4.05 / -4.05 dBm at the collectors and -4.06 dBm on the model at
-  slow_cold (sign-off run), so the iip3 row still misses by 0.06 dB and stays listed, as does
-  iip3_transistor. The power rose from 30.9 to 31.7 mW at tt, and the gain spread from 2.58 to 2.81 dB.
+  We kept the last, with the vcb replica on 15 PTAT units. With the core redrawn and extracted, and the IF
+  amplifier's nulling resistor at 0.75 kohm (below), it gives -4.76 / -5.87 dBm at if_out, -4.06 / -4.05 dBm
+  at the collectors and -4.07 dBm on the model at slow_cold (sign-off run), so the iip3 row still misses by
+  0.07 dB and stays listed, as does iip3_transistor. The power rose from 30.9 to 31.7 mW at tt, and the gain
+  spread from 2.58 to 2.81 dB (2.71 dB with the new nulling resistor).
 - **nf_ssb stays above 15 dB at fast_hot.** The IF amplifier with gate inputs took its 5 kohm units off
   the collectors, and with them the largest amplifier contributors. The first cut (0.5 mA a branch) read
   17.23 dB at fast_hot with the core extracted, the two branch currents above 17.24 and 16.97 dB on the
   schematic, and the kept stage 17.10 dB extracted (15.70 dB at tt, 14.62 dB at slow_cold, sign-off run).
-  Q7 and Q6 now lead at fast_hot (12.8 and 12.5 nV/rtHz at if_out), then the amplifier's fold PMOS XMF2
-  and XMF1 (10.2 and 9.7 nV/rtHz) and Re7 (9.9 nV/rtHz). Re is capped by R2 = R1 - Re, which the kept
+  Q7 and Q6 now lead at fast_hot (12.9 and 12.6 nV/rtHz at if_out), then the amplifier's fold PMOS XMF2
+  (10.4 nV/rtHz), Re7 (10.0 nV/rtHz) and XMF1 (9.9 nV/rtHz). Re is capped by R2 = R1 - Re, which the kept
   stage has brought down to 17 ohm. The row is listed with its figures.
 - **The collectors' common mode fell to 1.83 V at 0.6 mA a branch.** The quad carries 0.56 mA a side at
   tt, 27 C, and the if_input_cm row still held the earlier amplifier's range, 1.9 to 2.45 V. The input_range
@@ -214,14 +215,15 @@ are on that amplifier.
 
 - **The amplifier's own products reach the chain's at -20 dBm a tone.** The row if_amp_margin asks for
   10 dB between the chain's third-order product at if_out and the amplifier's own, driven alone at the
-  collectors' swing. The sign-off run gives a least margin of +3.01 dB at tt, -2.25 dB at slow_cold and
-  +3.77 dB at fast_hot, each at -20 dBm a tone, and 8.2, 8.0 and 4.4 dB at -30 dBm. At slow_cold the
+  collectors' swing. The sign-off run gives a least margin of +2.46 dB at tt, -2.35 dB at slow_cold and
+  +3.46 dB at fast_hot, each at -20 dBm a tone, and 7.5, 7.2 and 4.2 dB at -30 dBm. The figures below were
+  taken with the nulling resistor at 1 kohm, before the change that follows. At slow_cold the
   amplifier's products are -25.7 / -22.3 dBc at -20 dBm and grow 4.5 dB per dB, so it clips. Probed at
   slow_cold, -40 C, 3.0 V (the model bench's if_tones deck, sandbox), the follower lifts if_out by 1.04 V,
   so at the top of the 0.51 to 2.19 V swing shift_out would need 3.23 V. It stops at 2.99 V, with XMSO out
   of saturation. Pair 1 sees up to 0.77 V across its inputs against 0.68 V across its degeneration (1.5 kohm
   at 0.45 mA), so it steers fully as well. The top clip is one-sided, so the transistor chain's IIP2 falls
-  to 4.7 dBm at slow_cold (20.9 dBm at tt). Five changes, each on the same deck at slow_cold:
+  to 4.0 dBm at slow_cold (20.2 dBm at tt). Five changes, each on the same deck at slow_cold:
 
   | change | -30 dBm a tone, lower / upper | -20 dBm a tone, lower / upper |
   |---|---|---|
@@ -234,13 +236,35 @@ are on that amplifier.
 
   None gains more than 3.6 dB, while the row needs about 12 dB at slow_cold. A 1.7 V peak-to-peak swing
   with its top at 2.19 V and a 1.04 V lift does not fit under 3.0 V, so the row is listed.
-- **The IF path droops at slow_cold.** On the amplifier with gate inputs if_flatness read 4 of 27 points
-  over 0.2 dB at 0.5 mA a branch (worst 0.240 dB) and 8 of 27 at 0.6 mA, every slow_cold point but
-  125 C, 3.0 V (worst 0.285 dB at -40 C, 3.6 V, sign-off run). At that point the collector voltage droops
+- **The IF signal loop kept 44.7 deg at ss, -40 C, 3.6 V.** `make crossings` read 44.7 deg at the crossing
+  slow_cold_high against 45 deg, with 45.6 deg at tt in the sign-off run. The 1 kohm nulling resistor put
+  the zero near 480 MHz, next to the 500 MHz crossing. We swept XRZ and XCC in copies of the tree (loop bench
+  at slow_cold_high and at the sign-off corners, if_path bench at all 27 points):
+
+  | change | margin at slow_cold_high | margin at tt | if_flatness points over 0.2 dB, worst |
+  |---|---|---|---|
+  | XRZ 2 kohm | 24.4 deg | 25.9 deg | not run |
+  | XRZ 1.5 kohm | 32.7 deg | 34.2 deg | not run |
+  | XCC 0.42 pF | 44.0 deg | 45.7 deg | not run |
+  | none (XRZ 1 kohm) | 44.7 deg | 45.6 deg | 8, 0.285 dB |
+  | XRZ 0.875 kohm | 48.4 deg | 48.9 deg, least of the three corners | 3, 0.223 dB |
+  | XRZ 0.75 kohm (kept) | 52.5 deg | 52.3 deg | 4, 0.267 dB |
+  | XRZ 0.625 kohm | 56.8 deg | 54.5 deg, least of the three corners | 8, 0.314 dB |
+  | XRZ 0.5 kohm | 61.4 deg | 59.2 deg | 18, 0.363 dB |
+
+  We kept 0.75 kohm, which holds 7 deg of margin at the crossing, where 0.875 kohm held 3.4 deg. It moves the
+  flatness misses from slow_cold to the hot end of tt and fast_hot, and makes the amplifier's own products
+  about 1 dB larger at slow_cold (-60.8 / -55.5 dBc at -30 dBm, -24.2 / -20.6 dBc at -20 dBm, if_tones deck,
+  sandbox). In the sign-off run that followed the least margin is 52.3, 53.3 and 52.2 deg at tt, slow_cold
+  and fast_hot, and iip3_error at slow_cold moved from +1.96 to +2.67 dB, so that row is listed again.
+- **The IF path misses 0.2 dB at some points on every version of the amplifier with gate inputs.** It read 4
+  of 27 points over 0.2 dB at 0.5 mA a branch (worst 0.240 dB) and 8 of 27 at 0.6 mA, every slow_cold point
+  but 125 C, 3.0 V (worst 0.285 dB at -40 C, 3.6 V, sign-off run). At that point the collector voltage droops
   0.15 dB at 100 MHz and the amplifier 0.15 dB. At tt, 27 C, 3.3 V the collectors droop 0.22 dB and the
   amplifier peaks 0.12 dB, and at fast_hot, 125 C, 3.0 V 0.35 dB and 0.40 dB (if_path decks with both
-  read out, sandbox). The amplifier's closed loop still moves with process, so the row stays listed. Less
-  compensation would lift slow_cold, but the stability row's least margin is 45.6 deg at tt against 45 deg.
+  read out, sandbox). The amplifier's closed loop still moves with process. With the nulling resistor at
+  0.75 kohm (above) the row misses at 4 of 27 points, all at 125 C: 0.267, 0.229 and 0.203 dB at fast_hot and
+  0.213 dB at tt, 3.0 V (sign-off run). It stays listed.
 - **The IF level's sigma rose from 11.3 to 16.1 mV.** The amplifier with gate inputs carries the offset of
   both pairs, the fold and its mirror to if_out at unity gain, where the resistor network had divided part
   of it. Over 10 samples it reads 16.1 mV at tt, 15.1 mV at slow_cold and 18.3 mV at fast_hot (level bench,
@@ -299,7 +323,8 @@ are on that amplifier.
   deck 4.6 minutes of that. It now starts the two-tone deck first and runs it beside the others, and the
   conversion and compression benches take 4 ps steps, which move the gain by 0.005 dB and the compression
   by 0.001 dB (tt and slow_cold, sandbox). The model bench then takes 4.1 minutes at tt with the same
-  figures.
+  figures, and 6.2 to 7.4 minutes a corner within `make signoff`, which took 24.2 minutes in all (16.9 to
+  17.8 for the chain's rows, the rest for the faults), with other runs sharing the machine for part of it.
 
 ## Layout
 
@@ -436,14 +461,15 @@ are on that amplifier.
   a dB apart: g5 went from 6.98 to -14.4, the limit from 4.9 mA to none, the model's IIP3 from -2.42 to
   -1.26 dBm and its P1dB from -10.20 to -10.60 dBm, and iip3_error_upper from +1.83 to +2.08 dB. That run
   keeps 2 ps.
-- **iip3_error_upper misses at slow_cold and fast_hot.** The model now carries the cubic, charge and
+- **iip3_error_upper misses at every corner, and iip3_error at slow_cold.** The model now carries the cubic, charge and
   envelope terms fitted from the magnitude and phase of both collector products at -30 dBm, and the charge
   and envelope terms come out at zero where the runs do not fix them. Against the transistors at two tones
-  of -20 dBm (sign-off run) the lower product is held at every corner (-0.03, +1.96 and +1.15 dB at tt,
-  slow_cold and fast_hot), but the upper one is +1.83, +4.47 and +2.88 dB off (limit 2 dB). At slow_cold
-  the transistors' upper product reads -8.53 dBm at -20 dBm against -1.81 dBm at the collectors: the IF
-  amplifier's own product sets it (row if_amp_margin, -0.74 dB on that product), and the model, fitted at
-  the collectors, does not hold the amplifier's clipping. No further fit was tried, and the row is listed.
+  of -20 dBm the lower product was held at every corner with the 1 kohm nulling resistor (-0.03, +1.96 and
+  +1.15 dB at tt, slow_cold and fast_hot) and is +0.10, +2.67 and +1.21 dB with 0.75 kohm, and the upper
+  one is +2.21, +5.24 and +3.11 dB off (limit 2 dB, sign-off run). At slow_cold the transistors' upper
+  product reads -9.28 dBm at -20 dBm against -1.81 dBm at the collectors: the IF amplifier's own product
+  sets it (row if_amp_margin, -0.93 dB on that product), and the model, fitted at the collectors, does not
+  hold the amplifier's clipping. No further fit was tried, and both rows are listed.
 
 ## Datasheet
 

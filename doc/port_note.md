@@ -18,7 +18,7 @@ resistance (about 7 ohm at Nx=4) and r_B/beta (about 3 ohm) in each 100 ohm bran
 rsil. Q6 and Q7 carry matched emitter resistors Re (about 30 ohm), which degenerate the mirror's noise, and
 R2 = R1 - Re (about 17 ohm). Q5's base has a 2 pF MIM to ground, fed from vcb through about 1 kohm of rppd,
 and the rf pin has a 4 pF MIM DC block. The branch current is PTAT, so 1/gm holds over temperature, while the
-rsil share brings rsil's corner and tempco into the match and the gain (gain spread 2.81 dB against 4 dB).
+rsil share brings rsil's corner and tempco into the match and the gain (gain spread 2.71 dB against 4 dB).
 
 ## Supply and headroom
 
@@ -39,7 +39,7 @@ The article does not describe its bias network. Ours is a constant-gm PTAT core,
 unit and an 8x npn13G2 across an rppd resistor, 10 uA a branch at 27 C, and cascoded sg13_hv PMOS mirrors.
 A weak PMOS pull-up (below 1 uA) kicks the core out of its zero-current state, and the core's own NMOS
 mirror then shuts the kick off. The startup row shows the chain converting after a 10 us supply ramp
-(20.88 dB worst, fast_hot, extracted core).
+(20.99 dB worst, fast_hot, extracted core).
 
 The signal path runs on PTAT currents, so gm holds over temperature. Q5 carries 0.417 mA at slow_cold, -40 C,
 0.592 mA at tt, 27 C and 0.871 mA at fast_hot, 125 C (conversion bench, each corner's own supply, extracted
@@ -85,7 +85,7 @@ The injection is kept small because the class-AB input branch dips at large sign
 plan showed that 20% injection starves the quad at -16 dBm (R1 in doc/design_review.rst). The quad's trough
 current meets the 20 uA we aim for at 27 and 125 C but not at -40 C (row quad_trough, 37.3 uA at tt, 27 C
 and 8.97 uA at slow_cold, -40 C). The trough comes from the current that charges the emitter capacitance at
-the LO crossings, not from the injection, and the compression row holds the -16 dBm gain within 0.55 dB of
+the LO crossings, not from the injection, and the compression row holds the -16 dBm gain within 0.58 dB of
 the -30 dBm gain at every corner.
 
 ## IF stage
@@ -112,8 +112,8 @@ if_out at unity gain. The quad collectors sit at 1.83 to 2.17 V over all 27 poin
 amplifier's input range at 1.62 to 2.59 V at worst (row if_input_cm, 1.73 to 2.49 V).
 
 On the whole chain, from a current at the quad collectors, the IF gain is -0.016 dB, and the span of the IF
-path from 1 Hz to 100 MHz is 0.130 dB at tt and at most 0.180 dB at every tt and fast_hot point, but reaches
-0.285 dB at slow_cold (if_path bench, sign-off run). At slow_cold and 3.0 V the second pair's level shift runs
+path from 1 Hz to 100 MHz is 0.105 dB at tt and within 0.2 dB at 23 of 27 points, but reaches 0.267 dB at
+fast_hot, 125 C, 3.0 V (if_path bench, sign-off run). At slow_cold and 3.0 V the second pair's level shift runs
 out of room at the top of a large swing, so at two tones of -20 dBm the amplifier's own products reach the
 chain's (row if_amp_margin, doc/failures.md).
 
@@ -142,18 +142,18 @@ transistor chain with two tones.
 | figure | original, 0.8 um SiGe | comet-mixer | bench and point |
 |---|---|---|---|
 | RF and IF | 5.7 GHz to 100 MHz (also 2.4 and 5.2 GHz) | 5.8 GHz to 100 MHz | |
-| conversion gain | 25 dB at 5.7 GHz | 21.63 dB, 20.05 to 22.86 dB over all points | conversion, tt, 27 C, 3.3 V, and the gain row |
+| conversion gain | 25 dB at 5.7 GHz | 21.76 dB, 20.24 to 22.95 dB over all points | conversion, tt, 27 C, 3.3 V, and the gain row |
 | S11 | below -18 dB, DC to 20 GHz | -15.56 dB (highest over 5.0 to 6.5 GHz), -13.31 dB at the worst point | s11, tt, 27 C, and slow_cold, 125 C, 3.0 V |
-| input P1dB | -14 dBm | -10.2 dBm, -12.2 dBm at the worst corner (model) | model, tt and slow_cold |
-| IIP3 | -6 dBm | -2.4 dBm, -4.1 dBm at the worst corner (model); -2.9 and -5.7 dBm on the transistors | model, tt and slow_cold, two tones of -30 dBm, worse product |
+| input P1dB | -14 dBm | -10.3 dBm, -12.3 dBm at the worst corner (model) | model, tt and slow_cold |
+| IIP3 | -6 dBm | -2.4 dBm, -4.1 dBm at the worst corner (model); -2.9 and -5.9 dBm on the transistors | model, tt and slow_cold, two tones of -30 dBm, worse product |
 | SSB noise figure | not given | 15.7 dB (estimate), 14.6 to 17.1 dB over corners | noise, tt, 27 C, 3.3 V, quad frozen in each state |
 | LO-RF isolation | 47 dB at 5.7 GHz | 68.8 dB, 67.2 dB at the worst corner | isolation, worst of 10 mismatch samples, tt and fast_hot |
 | supply | 3.3 V | 3.0 to 3.6 V | |
 | power | not given | 31.7 mW | power, tt, 27 C, 3.3 V, LO on, RF off |
 | LO level | -9 dBm | -9 dBm (-12 dBm a side) | |
 
-The gain falls by 1.8 to 1.9 dB from -40 to 125 C at each corner (3.3 V), and moves by up to 0.30 dB with
-the supply, most at 125 C (doc/gain_temperature.png). Our P1dB is set by the IF amplifier's output swing, not by the input
+The gain falls by 1.8 dB from -40 to 125 C at each corner (3.3 V), and moves by up to 0.31 dB with the
+supply, most at 125 C (doc/gain_temperature.png). Our P1dB is set by the IF amplifier's output swing, not by the input
 stage. The IIP3 rows read two tones of -30 dBm at 5.80 and 5.82 GHz, where the products grow as a cubic's,
 and take the worse of the two products. At slow_cold the transistor chain's figure is lower than the
 model's, because the IF amplifier adds products of its own there.
