@@ -16,7 +16,7 @@ Figures name the run that gave them; "sandbox" means a plain ngspice deck run ou
 
 - **At 0.5 mA a branch the input stage bought no IIP3 at slow_cold.** The first rework ran each branch at
   0.5 mA with R1 at 40 ohm, R2 at 24 ohm and Re at 20 ohm, so that 1/gm fell from 70 to 52 ohm of the
-  100 ohm. In its sign-off run (`signoff run signoff/mixer.toml -j 8`, core extracted) the collectors'
+  100 ohm. In its sign-off run (`make signoff`, core extracted) the collectors'
   IIP3 at -30 dBm a tone read -4.39 dBm on both products at slow_cold, the chain at if_out -4.95 and
   -5.71 dBm, and the model -4.40 dBm against the -4 dBm of the iip3 row. Between -30 and -20 dBm the
   collectors' product grows 2.5 dB per dB, so it is not a cubic that the degeneration alone sets. Two more
