@@ -1,7 +1,7 @@
 # DECK RUNS
 source [file join $root benches deck.tcl]
 
-set deckScratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] deck-tests-[pid]]
+set deckScratch [file join [fileutil::tempdir] deck-tests-[pid]]
 file mkdir $deckScratch
 
 proc divider_deck {volts} {

@@ -1,7 +1,8 @@
 # PLOTS
+package require fileutil
 source [file join $root doc plots.tcl]
 
-set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] plots-tests-[pid]]
+set scratch [file join [fileutil::tempdir] plots-tests-[pid]]
 file delete -force $scratch
 file mkdir $scratch
 
