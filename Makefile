@@ -25,11 +25,14 @@ lock:
 	$(SIGNOFF) lock
 
 # LAYOUT
-# The drawn core's GDS, in build/ only
+# Every drawn block's GDS, in build/ only; each script prints its matched devices' centroids in its log
+DRAWN := mixer_core
 layout:
 	mkdir -p build/gds
-	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/mixer_core.tcl < /dev/null > build/gds/mixer_core.log 2>&1
-	test -s build/gds/mixer_core.gds
+	for block in $(DRAWN); do \
+		magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/$$block.tcl < /dev/null > build/gds/$$block.log 2>&1 && \
+		test -s build/gds/$$block.gds || { echo "layout of $$block failed (build/gds/$$block.log)"; exit 1; }; \
+	done
 
 # The committed picture of the layout
 png: layout
