@@ -137,6 +137,42 @@ proc ports {list} {
     }
 }
 
+# HBT UNITS
+# The kit's npn13G2 cell, placed at its emitter's centre, has its collector bar above the
+# emitter and its base bar below it; hbt ties the collector bar up to a Metal2 strap.
+set hbtPitch 6.3
+set collectorY 1.95
+set baseY -1.14
+
+proc hbt {x y} {
+    global collectorY
+    place npn13G2 $x $y
+    rect metal1 [expr {$x - 0.45}] [expr {$y + 1.01}] [expr {$x + 0.45}] [expr {$y + 2.3}]
+    via $x [expr {$y + $collectorY}] 1 2
+}
+
+# A dummy unit has collector, base and emitter shorted on Metal1 and tied to vss below it
+proc dummy_hbt {x y tieY} {
+    place npn13G2 $x $y
+    rect metal1 [expr {$x - 0.975}] [expr {$y - 1.26}] [expr {$x + 0.975}] [expr {$y + 1.26}]
+    vwire metal1 $x $y $tieY 0.6
+}
+
+# Emitter strap on Metal2 through a group of units
+proc emitters {x1 x2 y} {
+    hwire metal2 [expr {$x1 - 0.9}] [expr {$x2 + 0.9}] $y 1.2
+}
+
+proc bases {x1 x2 y} {
+    global baseY
+    rect metal1 [expr {$x1 - 0.975}] [expr {$y + $baseY - 0.12}] [expr {$x2 + 0.975}] [expr {$y + $baseY + 0.12}]
+}
+
+proc collectors {x1 x2 y} {
+    global collectorY
+    hwire metal2 [expr {$x1 - 0.35}] [expr {$x2 + 0.35}] [expr {$y + $collectorY}] 0.7
+}
+
 # MATCHING
 # One line a matched device: the mean of its units' centres, in um
 proc centroid {name points} {

@@ -1,41 +1,6 @@
 source layout/draw.tcl
 open_block mixer_core {extblock_load 0.7 4.36 extblock_feed 0.7 2.61 extblock_bias 0.45 2.61}
 
-# HBT UNITS
-# The kit's cell has its collector bar above the emitter and its base bar below it
-set hbtPitch 6.3
-set collectorY 1.95
-set baseY -1.14
-
-proc hbt {x y} {
-    global collectorY
-    place npn13G2 $x $y
-    rect metal1 [expr {$x - 0.45}] [expr {$y + 1.01}] [expr {$x + 0.45}] [expr {$y + 2.3}]
-    via $x [expr {$y + $collectorY}] 1 2
-}
-
-# A dummy unit has collector, base and emitter shorted on Metal1 and tied to vss below it
-proc dummy_hbt {x y tieY} {
-    place npn13G2 $x $y
-    rect metal1 [expr {$x - 0.975}] [expr {$y - 1.26}] [expr {$x + 0.975}] [expr {$y + 1.26}]
-    vwire metal1 $x $y $tieY 0.6
-}
-
-# Emitter strap on Metal2 through a group of units
-proc emitters {x1 x2 y} {
-    hwire metal2 [expr {$x1 - 0.9}] [expr {$x2 + 0.9}] $y 1.2
-}
-
-proc bases {x1 x2 y} {
-    global baseY
-    rect metal1 [expr {$x1 - 0.975}] [expr {$y + $baseY - 0.12}] [expr {$x2 + 0.975}] [expr {$y + $baseY + 0.12}]
-}
-
-proc collectors {x1 x2 y} {
-    global collectorY
-    hwire metal2 [expr {$x1 - 0.35}] [expr {$x2 + 0.35}] [expr {$y + $collectorY}] 0.7
-}
-
 # FLOORPLAN
 # The input stage and the quad share one centre line, and the DC block sits at the rf edge.
 set inputX 84.0                                    ;# first unit of the input row
