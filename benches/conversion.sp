@@ -15,8 +15,8 @@ xdut vdd 0 rf lop lon if_out comet_mixer
 .control
 set num_threads=1
 op
-let i_q5_ma = 1e3*@q.xdut.xcore.xq5.qnpn13g2[ic]
-let i_q7_ma = 1e3*@q.xdut.xcore.xq7.qnpn13g2[ic]
+let i_q5_ma = 1e3*(@q.xdut.xcore.xq5a.qnpn13g2[ic] + @q.xdut.xcore.xq5b.qnpn13g2[ic] + @q.xdut.xcore.xq5c.qnpn13g2[ic] + @q.xdut.xcore.xq5d.qnpn13g2[ic])
+let i_q7_ma = 1e3*(@q.xdut.xcore.xq7a.qnpn13g2[ic] + @q.xdut.xcore.xq7b.qnpn13g2[ic] + @q.xdut.xcore.xq7c.qnpn13g2[ic] + @q.xdut.xcore.xq7d.qnpn13g2[ic])
 print i_q5_ma i_q7_ma
 run
 linearize v(rf) v(if_out) v(xdut.ifp) v(xdut.ifn) v(xdut.lop_q) v(xdut.lon_q)

@@ -5,18 +5,38 @@ xcdc x_in rf cap_cmim w=52u l=52u     $ 4 pF, -j7 ohm at 5.8 GHz; top plate x_in
 
 * COMMON-BASE BRANCH
 * 0.6 mA a branch at 27 C. Each branch totals 100 ohm: R1 = 100 - 1/gm (43) - r_E (7) - r_B/beta (3),
-* trimmed on the s11 bench
-xr1 q5e x_in vss rsil w=2u l=12.4u    $ R1, about 47 ohm
-xq5 a q5b q5e vss npn13G2 Nx=4        $ Nx=4 keeps r_E near 7 ohm
+* trimmed on the s11 bench. Q5, Q6 and Q7 are four Nx=1 units each, every unit with its own emitter
+* resistor: the kit draws one area factor per instance, so four draws average the mirror's error, and
+* units on separate emitters stay separate instances after extraction.
+xr1a q5ea x_in vss rsil w=0.5u l=12.6u $ R1 quarter, about 190 ohm
+xr1b q5eb x_in vss rsil w=0.5u l=12.6u
+xr1c q5ec x_in vss rsil w=0.5u l=12.6u
+xr1d q5ed x_in vss rsil w=0.5u l=12.6u
+xq5a a q5b q5ea vss npn13G2 Nx=1 $ four units keep r_E near 7 ohm
+xq5b a q5b q5eb vss npn13G2 Nx=1
+xq5c a q5b q5ec vss npn13G2 Nx=1
+xq5d a q5b q5ed vss npn13G2 Nx=1
 xrb vcb q5b vss rppd w=1u l=4u        $ about 1 kohm feed, isolates the bypass from the bias
 xcb q5b vss cap_cmim w=37u l=37u      $ 2 pF RF ground on the base
 
 * DIODE BRANCH AND MIRROR
 xr2 x_in q6c vss rsil w=2u l=3.55u    $ R2 = R1 - Re, about 17 ohm
-xq6 q6c q6c q6e vss npn13G2 Nx=4      $ same density as Q5 and Q7
-xre6 q6e vss vss rsil w=2u l=7.4u     $ Re, about 30 ohm, degenerates the mirror's noise
-xq7 b q6c q7e vss npn13G2 Nx=4        $ common emitter, mirrors Q6 1:1
-xre7 q7e vss vss rsil w=2u l=7.4u     $ matched to Re of Q6
+xq6a q6c q6c q6ea vss npn13G2 Nx=1    $ same density as Q5 and Q7
+xq6b q6c q6c q6eb vss npn13G2 Nx=1
+xq6c q6c q6c q6ec vss npn13G2 Nx=1
+xq6d q6c q6c q6ed vss npn13G2 Nx=1
+xre6a q6ea vss vss rsil w=0.5u l=7.5u $ Re quarter, about 120 ohm, degenerates the mirror's noise
+xre6b q6eb vss vss rsil w=0.5u l=7.5u
+xre6c q6ec vss vss rsil w=0.5u l=7.5u
+xre6d q6ed vss vss rsil w=0.5u l=7.5u
+xq7a b q6c q7ea vss npn13G2 Nx=1      $ common emitter, mirrors Q6 1:1
+xq7b b q6c q7eb vss npn13G2 Nx=1
+xq7c b q6c q7ec vss npn13G2 Nx=1
+xq7d b q6c q7ed vss npn13G2 Nx=1
+xre7a q7ea vss vss rsil w=0.5u l=7.5u $ matched to Re of Q6
+xre7b q7eb vss vss rsil w=0.5u l=7.5u
+xre7c q7ec vss vss rsil w=0.5u l=7.5u
+xre7d q7ed vss vss rsil w=0.5u l=7.5u
 
 * SWITCHING QUAD
 xq1 ifp lop_q a vss npn13G2 Nx=2      $ Nx=2 takes about 0.56 mA a side at 27 C, well below ikf

@@ -20,31 +20,33 @@ rect metal6 40.0 [expr {$xinY - 2.5}] 58.0 [expr {$xinY + 2.5}]
 via 57.0 $xinY 3 6
 
 # R1 AND R2
-# Each is two w=1 halves in parallel, interleaved R1 R2 R2 R1 between dummies, with the tops on x_in
-set r1Length 12.4
+# R1 as four w=0.5 quarters, one a Q5 unit, and R2 as two w=1 halves in parallel, interleaved
+# R1 R1 R2 R2 R1 R1 between dummies, with the tops on x_in
+set r1Length 12.6
 set r2Length 3.55
-set r1 [device rsil w 1 l $r1Length bar 0 guard 0]
+set r1 [device rsil w 0.5 l $r1Length bar 0 guard 0]
 set r2 [device rsil w 1 l $r2Length bar 0 guard 0]
 set rTop $xinY
 set r1Low [expr {$rTop - $r1Length - 0.4}]
 set r2Low [expr {$rTop - $r2Length - 0.4}]
-foreach {x cell} [list 60.0 $r1 62.0 $r1 64.0 $r2 66.0 $r2 68.0 $r1 70.0 $r1] {
+set r1Quarters {60.0 62.0 68.0 70.0}
+foreach {x cell} [list 58.0 $r1 60.0 $r1 62.0 $r1 64.0 $r2 66.0 $r2 68.0 $r1 70.0 $r1 72.0 $r1] {
     set length [expr {$cell eq $r1 ? $r1Length : $r2Length}]
     place $cell $x [expr {$rTop - $length / 2.0 - 0.2}]
 }
-foreach x {60.0 70.0} {
-    vwire metal1 $x $r1Low $rTop 0.96
-    vwire metal1 $x [expr {$r1Low - 2.0}] $r1Low 0.6
+foreach x {58.0 72.0} {
+    vwire metal1 $x $r1Low $rTop 0.46
+    vwire metal2 $x $r1Low $rTop 0.4
+    vwire metal1 $x [expr {$r1Low - 2.0}] $r1Low 0.46
 }
-hwire metal3 57.0 62.0 $rTop 0.6
-via 62.0 $rTop 2 3
-hwire metal2 62.0 68.0 $rTop 0.3
-
-hwire metal2 62.0 68.0 $r1Low 0.3
+hwire metal3 57.0 60.0 $rTop 0.6
+via 60.0 $rTop 2 3
+hwire metal2 60.0 70.0 $rTop 0.3
 hwire metal2 64.0 66.0 $r2Low 0.3
 
 # INPUT ROW
-# Dummy, Q5 x4, Q6 x4, Q7 x4 and dummy, all in one orientation
+# Dummy, Q5 x4, Q6 and Q7 interleaved Q6 Q7 Q7 Q6 Q6 Q7 Q7 Q6, dummy, all in one orientation.
+# Every unit has its own emitter resistor below the row.
 proc inputUnit {i} {
     global inputX hbtPitch
     expr {$inputX + $i * $hbtPitch}
@@ -54,54 +56,99 @@ set inputRing [list [expr {[inputUnit 0] - 5.65}] [expr {$inputY - 5.63}] \
 ring p {*}$inputRing
 set tieLow [expr {[lindex $inputRing 1] + 0.4}]
 
-dummy_hbt [inputUnit 0] $inputY $tieLow
-dummy_hbt [inputUnit 13] $inputY $tieLow
-for {set i 1} {$i <= 12} {incr i} {
-    hbt [inputUnit $i] $inputY
+set inputRoles {dummy q5 q5 q5 q5 q6 q7 q7 q6 q6 q7 q7 q6 dummy}
+foreach role {q5 q6 q7} {
+    set units($role) {}
+}
+for {set i 0} {$i <= 13} {incr i} {
+    set role [lindex $inputRoles $i]
+    if {$role eq "dummy"} {
+        dummy_hbt [inputUnit $i] $inputY $tieLow
+    } else {
+        hbt [inputUnit $i] $inputY
+        lappend units($role) [inputUnit $i]
+    }
 }
 set q5Left [inputUnit 1];  set q5Right [inputUnit 4]
-set q6Left [inputUnit 5];  set q6Right [inputUnit 8]
-set q7Left [inputUnit 9];  set q7Right [inputUnit 12]
-emitters $q5Left $q5Right $inputY
-emitters $q6Left $q6Right $inputY
-emitters $q7Left $q7Right $inputY
+set mirrorLeft [inputUnit 5];  set mirrorRight [inputUnit 12]
 bases $q5Left $q5Right $inputY
-bases $q6Left $q7Right $inputY
+bases $mirrorLeft $mirrorRight $inputY
 
-# Collector straps reach into the gaps beside the group, where a and b drop to the quad
-set gapLeft [expr {($q5Right + $q6Left) / 2.0}]
-set gapRight [expr {($q6Right + $q7Left) / 2.0}]
+# Collectors: Q5 on a Metal2 strap, Q7 on a Metal4 strap at the same height, Q6 on Metal3 above
+set gapLeft [expr {($q5Right + $mirrorLeft) / 2.0}]
+set bDrop [expr {$mirrorRight + 0.5 * $hbtPitch}]
+set collectorRow [expr {$inputY + $collectorY}]
+set q6cY [expr {$inputY + 2.9}]
 collectors $q5Left $gapLeft $inputY
-collectors $q6Left $q6Right $inputY
-collectors $gapRight $q7Right $inputY
+foreach x $units(q7) {
+    via $x $collectorRow 2 4
+}
+hwire metal4 [expr {[lindex $units(q7) 0] - 0.35}] $bDrop $collectorRow 0.6
+foreach x $units(q6) {
+    vwire metal2 $x $collectorRow $q6cY 0.7
+    via $x $q6cY 2 3
+}
+hwire metal3 $mirrorLeft $mirrorRight $q6cY
 
-# The Q6 and Q7 base line meets the Q6 collector strap beside the first unit
-set diodeX [expr {$q6Left + 1.6}]
-vwire metal1 $diodeX [expr {$inputY + $baseY - 0.1}] [expr {$inputY + $collectorY}] 0.4
-via $diodeX [expr {$inputY + $collectorY}] 1 2
-
-# R1 to the Q5 emitters, R2 to the Q6 collectors and bases
-via 68.0 $r1Low 2 3
-hwire metal3 68.0 [expr {$q5Left - 0.6}] $r1Low 0.6
-via [expr {$q5Left - 0.6}] $r1Low 2 3
-vwire metal2 [expr {$q5Left - 0.6}] $r1Low $inputY 0.6
+# The Q6 and Q7 base line meets the Q6 collector strap beside the first unit, where R2 lands
+set diodeX [expr {$mirrorLeft + 1.6}]
+set r2Y [expr {$inputY + 4.6}]
+vwire metal1 $diodeX [expr {$inputY + $baseY - 0.1}] $q6cY 0.4
+via $diodeX $q6cY 1 3
+vwire metal3 $diodeX $q6cY $r2Y
+via $diodeX $r2Y 3 4
 via 65.0 $r2Low 2 4
-set q6cY [expr {$inputY + 4.6}]
-vwire metal4 65.0 $r2Low $q6cY 0.6
-hwire metal4 65.0 [expr {$q6Left + 0.6}] $q6cY 0.6
-via [expr {$q6Left + 0.6}] $q6cY 2 4
-vwire metal2 [expr {$q6Left + 0.6}] [expr {$inputY + $collectorY}] $q6cY 0.6
+vwire metal4 65.0 $r2Low $r2Y 0.6
+hwire metal4 65.0 $diodeX $r2Y 0.6
+
+# R1 quarters to the Q5 emitters, each on a Metal4 track of its own
+foreach x $r1Quarters unit $units(q5) track {35.0 33.8 32.6 31.4} suffix {a b c d} {
+    vwire metal2 $x $track $r1Low 0.6
+    via $x $track 2 4
+    hwire metal4 $x $unit $track 0.6
+    via $unit $track 2 4
+    vwire metal2 $unit $track $inputY 0.6
+    pin q5e$suffix metal2 $unit [expr {$inputY - 2.0}]
+}
 
 # R1 and R2 dummies to the ring
 # R1 reaches below the ring, so the tie turns up into its lower left corner.
 set dummyTieY [expr {$r1Low - 2.0}]
 set ringCornerX [expr {[lindex $inputRing 0] + 0.4}]
-hwire metal1 59.7 $ringCornerX $dummyTieY 0.6
+hwire metal1 57.77 $ringCornerX $dummyTieY 0.6
+hwire metal1 57.77 72.23 $dummyTieY 0.6
 vwire metal1 $ringCornerX [expr {$dummyTieY - 0.3}] [expr {[lindex $inputRing 1] + 0.8}] 0.8
 
+# Q6 AND Q7 EMITTER RESISTORS
+# One quarter of Re below each unit, dummies at the ends, bottoms on vss
+set emitterLength 7.5
+set emitterResistor [device rsil w 0.5 l $emitterLength bar 0 guard 0]
+set emitterTop 36.5
+set emitterY [expr {$emitterTop - $emitterLength / 2.0 - 0.2}]
+set emitterLow [expr {$emitterTop - $emitterLength - 0.4}]
+foreach x [concat $gapLeft $units(q6) $units(q7) $bDrop] {
+    place $emitterResistor $x $emitterY
+}
+foreach x [list $gapLeft $bDrop] {
+    vwire metal1 $x $emitterLow $emitterTop 0.46
+    vwire metal2 $x $emitterLow $emitterTop 0.4
+}
+foreach device {q6 q7} {
+    foreach x $units($device) suffix {a b c d} {
+        vwire metal2 $x $emitterTop $inputY 0.6
+        hwire metal2 [expr {$x - 0.3}] [expr {$x + 0.3}] $emitterLow 0.6
+        pin ${device}e$suffix metal2 $x [expr {$inputY - 2.0}]
+    }
+}
+set emitterTie [expr {$bDrop + 1.75}]
+hwire metal1 $gapLeft $emitterTie $emitterLow 0.3
+vwire metal1 $emitterTie [expr {$emitterLow - 0.15}] [expr {[lindex $inputRing 1] + 0.4}] 0.6
+
 # SWITCHING QUAD
-# Q1 Q3 over Q4 Q2, two units each, a dummy at each row end. Each switching pair has its
-# centroid on the centre line. A runs from Q1 to Q2 and B from Q3 to Q4, and they cross there.
+# Top row Q1 Q2 Q3 Q4, bottom row Q4 Q3 Q2 Q1, a dummy at each row end, so that every device's
+# two units lie on opposite diagonals and its centroid is the array's centre. The emitters group
+# by half rows (A top left and bottom right), the collectors by column (ifp outside, ifn inside),
+# and the bases form a checkerboard.
 proc quadUnit {j} {
     global centre hbtPitch
     expr {$centre + ($j - 2.5) * $hbtPitch}
@@ -109,23 +156,22 @@ proc quadUnit {j} {
 set quadRing [list [expr {[quadUnit 0] - 5.65}] [expr {$quadLow - 5.63}] \
                   [expr {[quadUnit 5] + 5.65}] [expr {$quadHigh + 6.08}]]
 ring p {*}$quadRing
-foreach y [list $quadLow $quadHigh] {
+set quadRows [list $quadHigh {q1 q2 q3 q4} $quadLow {q4 q3 q2 q1}]
+foreach {y devices} $quadRows {
     dummy_hbt [quadUnit 0] $y [expr {[lindex $quadRing 1] + 0.4}]
     dummy_hbt [quadUnit 5] $y [expr {[lindex $quadRing 1] + 0.4}]
     for {set j 1} {$j <= 4} {incr j} {
         hbt [quadUnit $j] $y
+        lappend units([lindex $devices [expr {$j - 1}]]) [quadUnit $j] $y
     }
-    bases [quadUnit 1] [quadUnit 4] $y
-    collectors [quadUnit 1] [quadUnit 2] $y
-    collectors [quadUnit 3] [quadUnit 4] $y
 }
 
 # Emitter straps end where A and B leave them for the crossing
 set middle [expr {($quadLow + $quadHigh) / 2.0}]
-emitters [quadUnit 1] [expr {$centre - 2.1}] $quadHigh     ;# Q1, A
-emitters [expr {$centre + 2.1}] [quadUnit 4] $quadHigh     ;# Q3, B
-emitters [quadUnit 1] [quadUnit 2] $quadLow                ;# Q4, B
-emitters [quadUnit 3] [quadUnit 4] $quadLow                ;# Q2, A
+emitters [quadUnit 1] [expr {$centre - 2.1}] $quadHigh     ;# Q1 Q2, A
+emitters [expr {$centre + 2.1}] [quadUnit 4] $quadHigh     ;# Q3 Q4, B
+emitters [quadUnit 1] [quadUnit 2] $quadLow                ;# Q4 Q3, B
+emitters [quadUnit 3] [quadUnit 4] $quadLow                ;# Q2 Q1, A
 
 # A and B cross at the centre as mirror images
 foreach {net side level} [list a -1 -0.5 b 1 0.5] {
@@ -141,43 +187,81 @@ foreach {net side level} [list a -1 -0.5 b 1 0.5] {
     via $lower $quadLow 2 3
 }
 
-# Base feeds at the centre of each row, so the four bases see equal lengths of lop_q and lon_q
-set lopY 80.2
-set lonY 56.0
-via $centre [expr {$quadHigh + $baseY}] 1 3
-vwire metal3 $centre [expr {$quadHigh + $baseY}] $lopY
-via $centre $lopY 3 4
-via $centre [expr {$quadLow + $baseY}] 1 3
-vwire metal3 $centre $lonY [expr {$quadLow + $baseY}]
-via $centre $lonY 3 4
+# BASE FEEDS
+# lop_q enters from the right and lon_q from the left as mirror images. Each row has a near and a
+# far base bus, lop_q near in both rows; its trunk stands out by the difference, so that both
+# nets reach every base over the same length.
+set nearBus -2.2
+set farBus -3.0
+set busStep [expr {$nearBus - $farBus}]
+set lonX [expr {[lindex $quadRing 0] - 1.2}]
+set lopX [expr {[lindex $quadRing 2] + 1.2 + $busStep}]
+foreach y [list $quadHigh $quadLow] {
+    foreach {net trunk level columns} [list lop $lopX $nearBus {1 3} lon $lonX $farBus {2 4}] {
+        if {$y == $quadLow} {
+            set columns [lmap j $columns {expr {5 - $j}}]
+        }
+        set busY [expr {$y + $level}]
+        set far [quadUnit [tcl::mathfunc::[expr {$net eq "lop" ? "min" : "max"}] {*}$columns]]
+        hwire metal2 $far $trunk $busY 0.4
+        via $trunk $busY 2 3
+        foreach j $columns {
+            set x [quadUnit $j]
+            vwire metal1 $x [expr {$y + $baseY}] $busY 0.4
+            via $x $busY 1 2
+        }
+    }
+}
+foreach trunk [list $lopX $lonX] {
+    vwire metal3 $trunk [expr {$quadLow + $farBus}] [expr {$middle + 2.48}]
+}
 
-# Q1 and Q4 collectors rise to ifp on the left, Q3 and Q2 to ifn on the right
+# Collectors rise by column: Q1 and Q4 outside to ifp, Q2 and Q3 at the centre to ifn
 set ifpY 83.5
 set ifnY 82.0
-foreach {x top} [list [expr {$centre - 6.3}] $ifpY [expr {$centre + 6.3}] $ifnY] {
+set ifpLeft [expr {[quadUnit 1] + 0.9}]
+set ifpRight [expr {[quadUnit 4] - 0.9}]
+foreach y [list $quadLow $quadHigh] {
+    collectors [quadUnit 1] $ifpLeft $y
+    collectors $ifpRight [quadUnit 4] $y
+    collectors [quadUnit 2] [quadUnit 3] $y
+}
+foreach {x top} [list $ifpLeft $ifpY $centre $ifnY $ifpRight $ifpY] {
     via $x [expr {$quadLow + $collectorY}] 2 3
     via $x [expr {$quadHigh + $collectorY}] 2 3
     vwire metal3 $x [expr {$quadLow + $collectorY}] $top
     via $x $top 3 4
 }
 
-# A and B down to the input row, Q5 and Q7 collectors, and on to the injection row
+# A and B down to the input row, the Q5 and Q7 collectors, and on to the injection row
 set dropY 53.0
-set injectionY 32.0
-foreach {x strap bus} [list [expr {[quadUnit 1] - 0.6}] $gapLeft 4.5 [expr {[quadUnit 4] + 0.6}] $gapRight 5.5] {
+set injectionY 16.0
+foreach {x strap bus strapLevel} [list [expr {[quadUnit 1] - 0.6}] $gapLeft 4.5 2 [expr {[quadUnit 4] + 0.6}] $bDrop 5.5 4] {
     via $x $quadHigh 2 3
     vwire metal3 $x $dropY $quadHigh
     via $x $dropY 3 4
     hwire metal4 $x $strap $dropY
     via $strap $dropY 3 4
     vwire metal3 $strap [expr {$injectionY + $bus}] $dropY
-    via $strap [expr {$inputY + $collectorY}] 2 3
+    if {$strapLevel == 2} {
+        via $strap $collectorRow 2 3
+    } else {
+        via $strap $collectorRow 3 4
+    }
     via $strap [expr {$injectionY + $bus}] 3 4
 }
 
 # Quad and input rings share vss
 foreach x [list [expr {[lindex $quadRing 0] + 0.4}] [expr {[lindex $quadRing 2] - 0.4}]] {
     vwire metal1 $x [expr {[lindex $inputRing 3] - 0.4}] [expr {[lindex $quadRing 1] + 0.4}] 0.8
+}
+
+# MATCHED DEVICES
+foreach device {q1 q2 q3 q4} {
+    centroid [string toupper $device] $units($device)
+}
+foreach device {q6 q7} {
+    centroid [string toupper $device] [concat {*}[lmap x $units($device) {list $x $inputY}]]
 }
 
 # CURRENT INJECTION
@@ -196,7 +280,7 @@ ring n [expr {$injectionLeft - 3.8}] [expr {$injectionY - 4.4}] \
 hwire metal4 [expr {$injectionLeft - 3.75}] [expr {$injectionRight + 3.75}] $vddY 0.6
 hwire metal4 [expr {$injectionLeft - 1.5}] [expr {$injectionRight + 1.5}] $iinjY 0.6
 hwire metal4 [expr {$injectionLeft + 3.45}] [expr {$injectionRight - 10.85}] [expr {$injectionY + 4.5}] 0.6
-hwire metal4 [expr {$injectionLeft + 8.45}] [expr {$injectionRight - 5.85}] [expr {$injectionY + 5.5}] 0.6
+hwire metal4 [expr {$injectionLeft + 8.45}] [expr {$bDrop + 0.35}] [expr {$injectionY + 5.5}] 0.6
 foreach x [list [expr {$injectionLeft - 3.4}] [expr {$injectionRight + 3.4}]] {
     via $x [expr {$vddY + 0.35}] 1 4
 }
@@ -260,46 +344,44 @@ foreach {k role} {0 dummy 1 p 2 n 3 n 4 p 5 dummy} {
     }
 }
 hwire metal2 [expr {$centre - 3.75}] [expr {$centre + 3.75}] $loadHigh 0.3
-foreach y [list $ifpY $ifnY] {
-    hwire metal4 [expr {$centre - 6.65}] [expr {$centre + 6.65}] $y 0.6
-}
+hwire metal4 [expr {$ifpLeft - 0.35}] [expr {$ifpRight + 0.35}] $ifpY 0.6
+hwire metal4 [expr {$centre - 1.6}] [expr {$centre + 1.6}] $ifnY 0.6
 
 # QUAD BASE BIAS
-# Rbp and Rbn side by side between dummies, vqb at the bottom, the 1 pF to its right
+# Rbp beside the lop_q trunk and Rbn beside the lon_q trunk as mirror images, each between
+# dummies; vqb joins their bottoms below the quad and runs on to the 1 pF at the right
 set biasResistor [device rppd w 0.5 l 4 bar 0 guard 0]
-set biasX [expr {[lindex $quadRing 2] + 2.65}]
 set biasLow [expr {$middle - 2.28}]
 set biasHigh [expr {$middle + 2.28}]
-set lonX [expr {[lindex $quadRing 2] + 0.95}]
-foreach {k role} {0 dummy 1 p 2 n 3 dummy} {
-    set x [expr {$biasX + 2.0 * $k}]
-    place $biasResistor $x $middle
-    place extblock_bias $x $middle
-    if {$role eq "dummy"} {
-        vwire metal1 $x [expr {$biasLow - 1.8}] $biasHigh 0.86
-        vwire metal2 $x $biasLow $biasHigh 0.4
+set vqbY [expr {[lindex $quadRing 1] - 1.4}]
+foreach {trunk side} [list $lopX 1 $lonX -1] {
+    foreach {k role} {1.5 dummy 3.5 feed 5.5 dummy} {
+        set x [expr {$trunk + $side * $k}]
+        place $biasResistor $x $middle
+        place extblock_bias $x $middle
+        if {$role eq "dummy"} {
+            vwire metal1 $x [expr {$biasLow - 1.8}] $biasHigh 0.86
+            vwire metal2 $x $biasLow $biasHigh 0.4
+        } else {
+            via $x $biasHigh 2 3
+            hwire metal3 $trunk $x $biasHigh
+            via $x $biasLow 2 3
+            vwire metal3 $x $vqbY $biasLow
+            via $x $vqbY 3 5
+            set biasFeed($side) $x
+        }
     }
+    set ringSide [lindex $quadRing [expr {$side > 0 ? 2 : 0}]]
+    hwire metal1 [expr {$ringSide - $side * 0.4}] [expr {$trunk + $side * 5.5}] [expr {$biasLow - 1.8}] 0.6
 }
-hwire metal1 [expr {[lindex $quadRing 2] - 0.4}] [expr {$biasX + 6.0}] [expr {$biasLow - 1.8}] 0.6
-hwire metal2 [expr {$biasX + 2.0}] [expr {$biasX + 4.0}] $biasLow 0.3
-
-# lop_q from the top row feed, lon_q from the bottom row feed
-hwire metal4 $centre [expr {$biasX + 2.0}] $lopY 0.6
-via [expr {$biasX + 2.0}] $lopY 2 4
-vwire metal2 [expr {$biasX + 2.0}] $biasHigh $lopY 0.4
-hwire metal4 $centre $lonX $lonY 0.6
-via $lonX $lonY 3 4
-vwire metal3 $lonX $lonY [expr {$biasHigh + 2.2}]
-hwire metal3 $lonX [expr {$biasX + 4.0}] [expr {$biasHigh + 2.2}]
-via [expr {$biasX + 4.0}] [expr {$biasHigh + 2.2}] 2 3
-vwire metal2 [expr {$biasX + 4.0}] $biasHigh [expr {$biasHigh + 2.2}] 0.4
+hwire metal5 $biasFeed(-1) $biasFeed(1) $vqbY 0.7
+set biasX [expr {$lopX + 1.5}]
 
 set quadBypass [device cap_cmim w 26 l 26]
 set bypassX [expr {$biasX + 6.0 + 3.5 + 13.6}]
 place $quadBypass $bypassX $middle
 set vqbX [expr {$biasX + 7.5}]
-via [expr {$biasX + 3.0}] $biasLow 2 3
-hwire metal3 [expr {$biasX + 3.0}] $vqbX $biasLow
+hwire metal3 $biasFeed(1) $vqbX $biasLow
 via $vqbX $biasLow 3 6
 hwire metal6 $vqbX [expr {$bypassX - 10.0}] $biasLow 2.0
 set bypassVss [expr {$bypassX - 13.6 - 1.0}]
@@ -334,35 +416,6 @@ via $feedX 37.28 2 3
 hwire metal3 $feedX $q5bX 37.28
 hwire metal2 $feedX [expr {$feedX - 2.5}] 32.72 0.4
 
-# Q6 AND Q7 EMITTER RESISTORS
-# Re6 and Re7 as a pair between dummies, below the right end of the input row
-set emitterLength 7.4
-set emitterResistor [device rsil w 2 l $emitterLength bar 0 guard 0]
-set emitterX 154.0
-set emitterY 33.0
-set emitterHalf [expr {$emitterLength / 2.0 + 0.2}]
-foreach {k role} {-1 dummy 0 q6e 1 q7e 2 dummy} {
-    set x [expr {$emitterX + 2.5 * $k}]
-    place $emitterResistor $x $emitterY
-    if {$role eq "dummy"} {
-        vwire metal1 $x [expr {$emitterY - $emitterHalf}] [expr {$emitterY + $emitterHalf}] 1.96
-    }
-}
-hwire metal1 [expr {$emitterX - 2.5}] [expr {$emitterX + 6.5}] [expr {$emitterY - $emitterHalf}] 0.3
-vwire metal1 [expr {$emitterX + 6.5}] [expr {$emitterY - $emitterHalf - 0.15}] [expr {[lindex $inputRing 1] + 0.4}] 0.6
-
-set q6eX [expr {$q6Right + 0.6}]
-via $q6eX $inputY 2 3
-vwire metal3 $q6eX 39.8 $inputY
-via $q6eX 39.8 3 4
-hwire metal4 $q6eX $emitterX 39.8 0.6
-via $emitterX 39.8 2 4
-vwire metal2 $emitterX [expr {$emitterY + $emitterHalf}] 39.8 0.6
-set q7eX [expr {$emitterX + 2.5}]
-via $q7eX $inputY 2 3
-vwire metal3 $q7eX [expr {$emitterY + $emitterHalf}] $inputY
-via $q7eX [expr {$emitterY + $emitterHalf}] 2 3
-
 # PORTS
 # Labelled on metal in the top cell, numbered in the schematic's order
 set ports [list \
@@ -370,12 +423,12 @@ set ports [list \
     vdd   metal4 [expr {$injectionLeft - 2.5}] $vddY \
     vss   metal1 [expr {[lindex $inputRing 0] + 0.4}] $inputY \
     rf    metal5 -1.0 40.0 \
-    lop_q metal4 [expr {$biasX - 1.0}] $lopY \
-    lon_q metal4 [expr {$lonX - 1.0}] $lonY \
+    lop_q metal3 $lopX [expr {$middle + $nearBus}] \
+    lon_q metal3 $lonX [expr {$middle + $farBus}] \
     vcb   metal2 [expr {$feedX - 2.3}] 32.72 \
     vqb   metal6 $vqbX $biasLow \
     iinj  metal4 [expr {$injectionLeft - 1.0}] $iinjY \
-    ifp   metal4 [expr {$centre - 6.3}] $ifpY \
-    ifn   metal4 [expr {$centre + 6.3}] $ifnY]
+    ifp   metal4 [expr {$centre - 3.75}] $ifpY \
+    ifn   metal4 $centre $ifnY]
 ports $ports
 close_block mixer_core
