@@ -34,12 +34,14 @@ layout:
 		test -s build/gds/$$block.gds || { echo "layout of $$block failed (build/gds/$$block.log)"; exit 1; }; \
 	done
 
-# The committed picture of the layout
+# The committed pictures of the layouts, one a drawn block
 png: layout
 	command -v xvfb-run > /dev/null && command -v pnmtopng > /dev/null || \
 		{ apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq xvfb netpbm; }
-	xvfb-run -a magic -d XR -noconsole -rcfile $(MAGIC_RC) layout/plot.tcl < /dev/null > build/gds/plot.log 2>&1
-	pnmtopng build/gds/mixer_core.pnm > doc/mixer_core_layout.png
+	for block in $(DRAWN); do \
+		BLOCK=$$block xvfb-run -a magic -d XR -noconsole -rcfile $(MAGIC_RC) layout/plot.tcl < /dev/null > build/gds/plot_$$block.log 2>&1 && \
+		pnmtopng build/gds/$$block.pnm > doc/$${block}_layout.png || exit 1; \
+	done
 
 # MODEL
 # The Verilog-A model, compiled for ngspice, in build/ only

@@ -1,7 +1,8 @@
 # Run under an X server: Magic takes the plot's layer colours from its display styles.
-gds read build/gds/mixer_core.gds
-load mixer_core
+set block $env(BLOCK)
+gds read build/gds/$block.gds
+load $block
 select top cell
 expand
-plot pnm build/gds/mixer_core.pnm 1200
+plot pnm build/gds/$block.pnm 1200
 quit -noprompt
