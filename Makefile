@@ -26,7 +26,7 @@ lock:
 
 # LAYOUT
 # Every drawn block's GDS, in build/ only; each script prints its matched devices' centroids in its log
-DRAWN := mixer_core lo_buffer
+DRAWN := mixer_core lo_buffer rail if_amp bias
 layout:
 	mkdir -p build/gds
 	for block in $(DRAWN); do \

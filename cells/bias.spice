@@ -79,9 +79,12 @@ XQcore2h7 core_collector core_base core_emitter vss npn13G2 Nx=1 $ ratio side, o
 XQcore2h8 core_collector core_base core_emitter vss npn13G2 Nx=1 $ ratio side, one of 64 parts
 XRptat core_emitter vss vss rppd w=1u l=21.1u $ VT ln8 / 10 uA
 XNcore2 ptat_cascode npn_cascode core_collector vss sg13_hv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ holds the 8x collectors near Vbe
-XPcore1 core_drain1 ptat_gate vdd vdd sg13_hv_pmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=14.1u pd=9.52u $ unit PMOS, 10 uA
+* XPcore1 and XPcore2 are each drawn as two halves on either side of the mirror row's centre.
+XPcore1a core_drain1 ptat_gate vdd vdd sg13_hv_pmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ unit PMOS, 10 uA, first half
+XPcore1b core_drain1 ptat_gate vdd vdd sg13_hv_pmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ second half
 XPcore1c core_base ptat_cascode core_drain1 vdd sg13_hv_pmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.1u pd=9.52u $ unit cascode
-XPcore2 core_drain2 ptat_gate vdd vdd sg13_hv_pmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=14.1u pd=9.52u $ unit PMOS, 10 uA
+XPcore2a core_drain2 ptat_gate vdd vdd sg13_hv_pmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ unit PMOS, 10 uA, first half
+XPcore2b core_drain2 ptat_gate vdd vdd sg13_hv_pmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ second half
 XPcore2c ptat_gate ptat_cascode core_drain2 vdd sg13_hv_pmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.1u pd=9.52u $ unit cascode
 * The 0.4 V across this resistor biases every PMOS cascode and sets the drain margin of the mirrors.
 XRcascode ptat_gate ptat_cascode vss rppd w=0.5u l=77u $ 40 kohm at 10 uA
@@ -183,15 +186,5 @@ XPrail rail_drain ptat_gate vdd vdd sg13_hv_pmos w=8u l=2u ng=4 as=2.12p ad=1.52
 XPrailc irail ptat_cascode rail_drain vdd sg13_hv_pmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.1u pd=9.52u $ cascode
 XNinj inj_drain nmos_gate vss vss sg13_hv_nmos w=5u l=2u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u $ 1.25 units, 12.5 uA
 XNinjc iinj npn_cascode inj_drain vss sg13_hv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ cascode
-
-* WIRE LOAD
-XWcb vcb vss cparasitic c=30f $ route to the input stage
-XWqb vqb vss cparasitic c=30f $ route to the quad
-XWlob vlob vss cparasitic c=30f $ route to the LO buffer
-XWref vref vss cparasitic c=20f $ route to rail and IF amplifier
-XWgate ptat_gate vss cparasitic c=40f $ long PMOS gate line
-XWcas ptat_cascode vss cparasitic c=40f $ long cascode gate line
-XWctat ctat_gate vss cparasitic c=20f $ CTAT gate line
-XWngate nmos_gate vss cparasitic c=10f $ NMOS gate line
 
 .ends bias

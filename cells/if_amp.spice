@@ -31,7 +31,8 @@ XCL vi_zero sense cap_cmim w=26u l=26u $ 1 pF, loop near 14 MHz
 
 * VREF FILTER
 XRF vref vref_filtered vss rppd w=0.5u l=190u $ 100 kohm, gate load only
-XCF vref_filtered vss cap_cmim w=80u l=80u $ 9.6 pF
+XCF1 vref_filtered vss cap_cmim w=64u l=50u $ 9.6 pF in two halves, as one MIM may not exceed 5625 um2
+XCF2 vref_filtered vss cap_cmim w=64u l=50u
 
 * LEVEL SHIFTS
 * Pair 2 cannot take if_out itself: its gates would sit below an NMOS's threshold at the bottom
@@ -75,8 +76,4 @@ XMS out pbias vdd vdd sg13_hv_pmos w=600u l=0.45u ng=40 as=118p ad=114p ps=640u 
 XRZ drive zero vss rppd w=1u l=3u $ 0.75 kohm, zero placed for margin at ss, -40 C
 XCC zero out cap_cmim w=15u l=15u $ 0.35 pF
 
-* WIRE LOADS
-XW1 drive vss cparasitic c=20f $ cascode to XMO gate
-XW2 out vss cparasitic c=50f $ output bus to pin
-XW3 shift_out vss cparasitic c=20f $ follower to XM2A
 .ends if_amp

@@ -17,18 +17,20 @@ xmpass vcc gate vdd vdd sg13_hv_pmos w=240u l=0.45u ng=48 as=47.1p ad=45.6p ps=2
 xcmiller gate vcc cap_cmim w=36.5u l=36.5u $ 2 pF, about 80 deg margin
 
 * FEEDBACK DIVIDER
-xrtop vcc feedback vss rppd w=1u l=62u b=3 $ 65 kohm, 20 uA standing
-xrbottom feedback vss vss rppd w=1u l=62u b=3 $ equal halves, vcc = 2 vref
+xrtop1 vcc top_mid vss rppd w=1u l=125.9u $ 65 kohm as two straight halves, 20 uA standing
+xrtop2 top_mid feedback vss rppd w=1u l=125.9u
+xrbottom1 feedback bottom_mid vss rppd w=1u l=125.9u $ equal to the top, vcc = 2 vref
+xrbottom2 bottom_mid vss vss rppd w=1u l=125.9u
 
 * DECOUPLING
-xcdecouple1 vcc vss cap_cmim w=80u l=80u $ 9.6 pF, 38 pF in four
-xcdecouple2 vcc vss cap_cmim w=80u l=80u $ 9.6 pF
-xcdecouple3 vcc vss cap_cmim w=80u l=80u $ 9.6 pF
-xcdecouple4 vcc vss cap_cmim w=80u l=80u $ 9.6 pF
-
-* WIRE LOADS
-xwire_vcc vcc vss cparasitic c=100f $ trunk to quad and LO buffer
-xwire_gate gate vss cparasitic c=20f $ gate bus of the pass array
-xwire_feedback feedback vss cparasitic c=5f $ divider tap
+* 38 pF as eight halves, because one MIM may cover at most 5625 um2
+xcdecouple1 vcc vss cap_cmim w=80u l=40u
+xcdecouple2 vcc vss cap_cmim w=80u l=40u
+xcdecouple3 vcc vss cap_cmim w=80u l=40u
+xcdecouple4 vcc vss cap_cmim w=80u l=40u
+xcdecouple5 vcc vss cap_cmim w=80u l=40u
+xcdecouple6 vcc vss cap_cmim w=80u l=40u
+xcdecouple7 vcc vss cap_cmim w=80u l=40u
+xcdecouple8 vcc vss cap_cmim w=80u l=40u
 
 .ends rail
