@@ -4,7 +4,7 @@ TYPICAL := --corner tt --at temp=27
 export PDK_ROOT ?= /opt/pdk
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: tt test signoff pending lock layout png crossings input-range isolation-floor iip2 p1db-sweep plots model
+.PHONY: tt test signoff pending lock gds layout png crossings input-range isolation-floor iip2 p1db-sweep plots model
 
 # The chain at the typical corner, every bench, figures printed
 tt: layout
@@ -27,15 +27,24 @@ lock:
 # LAYOUT
 # Every drawn block's GDS, in build/ only; each script prints its matched devices' centroids in its log
 DRAWN := mixer_core lo_buffer rail if_amp bias
-layout:
+gds:
 	mkdir -p build/gds
 	for block in $(DRAWN); do \
 		magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/$$block.tcl < /dev/null > build/gds/$$block.log 2>&1 && \
 		test -s build/gds/$$block.gds || { echo "layout of $$block failed (build/gds/$$block.log)"; exit 1; }; \
 	done
 
+# The netlists that the sign-off simulates: Magic's extraction with each MOS's fingers joined
+layout: gds
+	rm -rf build/joined && mkdir -p build/joined
+	$(SIGNOFF) extract signoff/mixer_core.toml -D extraction= > build/gds/extract.log 2>&1 || \
+		{ echo "extraction failed (build/gds/extract.log)"; exit 1; }
+	for block in $(DRAWN); do \
+		tclsh layout/fingers.tcl build/extracted/$$block.spice build/joined/$$block.spice || exit 1; \
+	done
+
 # The committed pictures of the layouts, one a drawn block
-png: layout
+png: gds
 	command -v xvfb-run > /dev/null && command -v pnmtopng > /dev/null || \
 		{ apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq xvfb netpbm; }
 	for block in $(DRAWN); do \

@@ -465,6 +465,7 @@ source [file join $root tests noise_contributors.tcl]
 source [file join $root tests loop_devices.tcl]
 source [file join $root tests metered_top.tcl]
 source [file join $root tests deck_runs.tcl]
+source [file join $root tests fingers.tcl]
 
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

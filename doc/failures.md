@@ -343,6 +343,35 @@ are on that amplifier.
   because shorted dummies are dropped. The tie now crosses the full ring width.
 - **Magic's `plot pnm` under `-dnull` drew only contact marks.** No display styles are loaded without a
   display. `make png` runs Magic with `-d XR` under xvfb-run.
+- **The sign-off merged four parallel Nx=1 units into one nx=4 device.** With Q5 written as four Nx=1
+  instances on one emitter net, the extracted netlist held a single `X35 ... nx=4` instead, so the mirror's
+  mismatch was one draw again and the @q probes named nothing. Each unit now has an emitter resistor of its
+  own (a quarter of R1 or Re), so no two units are parallel.
+- **The extracted units came back as X43 and emitter nets as `emitter_____`.** Netgen could not tell the
+  interchangeable units apart. Labelling each unit's emitter net in the layout (q5ea to q7ed) lets it match
+  them by name, and the units keep their schematic names.
+- **DRC M2.d on the w=0.5 um rsil contacts.** The dummies and the Re quarters' vss ends had only the
+  generator's small Metal2 pad. A Metal2 strap or pad now covers each.
+- **Every generated device in the IF amplifier was empty.** A script procedure named `units` hid Magic's own
+  command, which the kit's generators call. The procedure was renamed.
+- **DRC MIM.g in the IF amplifier and the rail.** One MIM may not exceed 5625 um2, so the 80 x 80 um MIMs were
+  refused. XCF and the rail's decoupling are drawn as halves, in the schematic and the layout.
+- **The rail's bent divider.** Magic's bent rppd (`snake 1`) left Magic in internal units, so every later
+  coordinate was read wrongly, and its second contact head failed Rppd.a/b/e, pSD.n and Sal.e. The divider is
+  drawn as straight halves of the same resistance.
+- **DRC in the bias: M2.b (615), LU.a (16), M1.b, and M2.b and M1.d on the w=0.45 um devices.** Full-length
+  source and drain vias came within 0.15 um of the joined gate strap (vias cut to 70%), the long PMOS rows had
+  P+ more than 20 um from a well tap (a tap strip under every row), a tie stopped 0.03 um short of the
+  ring's Metal1, and the narrow single-finger devices are contacted on Metal1 below the diffusion.
+- **DRC in the IF amplifier: V1.b, M2.b, M3.b, M1.b.** A via stack sat on an rppd's own via, pads of
+  neighbouring columns were too close at l=0.45 um, and a tie wire was wider than the ring's Metal1. Each was
+  moved, merged or narrowed.
+- **LVS short of inp to shift_out in the IF amplifier.** The two pair lines share one gate band, and their
+  gate drops lay at the same x. They are offset by 0.4 um.
+- **The first extracted IF amplifier read 0.75 dB of flatness** at tt, 27 C, 3.3 V (0.105 dB on the
+  schematic), with 130 fF on shift_out and about 100 fF on each tail. The followers moved next to the pairs
+  in tight wells, and the pair lines share one gate band, which brought it to 0.212 dB. The row stays
+  listed.
 
 ## Model
 
