@@ -49,7 +49,7 @@ png: gds
 		{ apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq xvfb netpbm; }
 	for block in $(DRAWN); do \
 		BLOCK=$$block xvfb-run -a magic -d XR -noconsole -rcfile $(MAGIC_RC) layout/plot.tcl < /dev/null > build/gds/plot_$$block.log 2>&1 && \
-		pnmtopng build/gds/$$block.pnm > doc/$${block}_layout.png || exit 1; \
+		pnmscale -xysize 1200 1200 build/gds/$$block.pnm | pnmquant 16 | pnmtopng -compression 9 > doc/$${block}_layout.png || exit 1; \
 	done
 
 # MODEL
