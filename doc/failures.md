@@ -372,6 +372,16 @@ are on that amplifier.
   schematic), with 130 fF on shift_out and about 100 fF on each tail. The followers moved next to the pairs
   in tight wells, and the pair lines share one gate band, which brought it to 0.212 dB. The row stays
   listed.
+- **With every block extracted, a chain run took six to nine times as long.** Magic writes each MOS finger
+  as a device of its own, so the bias came back with 545 MOS and the IF amplifier with 179, against about 50
+  and 40 in the schematics, and a conversion run took 300 to 480 s in a full sign-off (about 60 s before).
+  layout/fingers.tcl joins the fingers of each device into one MOS with the layout's junction areas, and
+  drops dummies whose terminals are all on one net. The sign-off simulates those netlists (its `extracted`
+  key), with every wiring capacitor kept. A run then took about 110 s alone, 190 s with eight at once.
+- **The 1,733 wiring capacitors set most of the rest.** A shortened conversion deck (8 ns, tt, 27 C, 3.3 V)
+  took 32 s with them and 13 s without. With KLU in place of Sparse it took 10.8 s with every capacitor kept
+  and gave the same gain to seven digits. The sign-off's options select KLU, and the noise deck, which KLU
+  breaks, selects Sparse for itself.
 
 ## Model
 
