@@ -102,16 +102,17 @@ tclsh 8.6 and `signoff`, the project's sign-off tool. Its last line is the verdi
 signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ```
-make tt               # the core's GDS, then the whole chain at the typical corner, every bench, figures printed
+make tt               # the layouts, then the whole chain at the typical corner, every bench, figures printed
 make test             # the project's own tests
-make layout           # build/gds/mixer_core.gds from layout/mixer_core.tcl
+make gds              # build/gds/NAME.gds for every block, from layout/NAME.tcl
+make layout           # the GDS, then the sign-off's extraction with each MOS's fingers joined (build/joined)
 make signoff          # the model, then both configurations, the drawn core's and the chain's
 make crossings        # the blocks' shortest benches at the corner crossings, outside CI
 make input-range      # the IF amplifier's input common-mode range at all 27 points, outside CI
 make isolation-floor  # the isolation bench's numerical floor, outside CI
 make iip2             # IIP2 of two -20 dBm tones over 10 mismatch samples at tt, worst and sigma, outside CI
 make p1db-sweep       # the transistor chain's P1dB at each corner's own point, outside CI
-make png              # redraws doc/mixer_core_layout.png
+make png              # redraws every block's picture, doc/NAME_layout.png
 make model            # build/model/comet_mixer.osdi from model/comet_mixer.va (OpenVAF)
 make plots            # redraws the datasheet's plots from a sign-off run (PLOT_RUN=build/signoff/mixer)
 ```
@@ -128,7 +129,7 @@ OpenROAD flow.
 | folder | contents |
 |---|---|
 | cells | one SPICE subcircuit a block: mixer_core (input stage and quad, flat), lo_buffer, bias, rail, if_amp, comet_mixer |
-| layout | the Magic script that draws mixer_core, and the one that plots it |
+| layout | the Magic script of each block and the procedures they share (draw.tcl), the plot script, the script that joins MOS fingers in an extracted netlist (fingers.tcl) and the one that sums a net's wiring capacitance (wiring.tcl) |
 | benches | ngspice decks, one for each row of the specification, the IF path, the IF level, compression, the isolation floor, two tones and the transistor level sweep; ports.inc, gain.inc and two_tone.inc, which they share; the command benches for the loops (loop.tcl) and the model (model.tcl); the noise bench's ranking script; the netlist reader that finds devices by their nets (netlist.tcl) and the one ngspice run that the command benches share (deck.tcl) |
 | model | the Verilog-A model (comet_mixer.va) and the arithmetic of its fit (fit.tcl) |
 | signoff | the configurations, the cells they share, the locked limits (equal copies) and the pending list |

@@ -382,6 +382,9 @@ are on that amplifier.
   took 32 s with them and 13 s without. With KLU in place of Sparse it took 10.8 s with every capacitor kept
   and gave the same gain to seven digits. The sign-off's options select KLU, and the noise deck, which KLU
   breaks, selects Sparse for itself.
+- **Under KLU the operating point failed at slow_cold, 125 C, 3.0 V** in the drawn configuration's s11 run
+  ("timestep too small"), where Sparse converges. KLU has no absolute pivot tolerance. A 1e12 ohm shunt on
+  every node (rshunt) lets it converge, and the run then gives S11 -13.0465 dB, as Sparse does.
 
 ## Model
 
