@@ -384,7 +384,11 @@ are on that amplifier.
   breaks, selects Sparse for itself.
 - **Under KLU the operating point failed at slow_cold, 125 C, 3.0 V** in the drawn configuration's s11 run
   ("timestep too small"), where Sparse converges. KLU has no absolute pivot tolerance. A 1e12 ohm shunt on
-  every node (rshunt) lets it converge, and the run then gives S11 -13.0465 dB, as Sparse does.
+  every node (rshunt) let that run converge with S11 -13.0465 dB, as Sparse gives, but a full sign-off
+  (`make signoff`) still lost five runs to the operating point: conversion and if_path at slow_cold, 125 C,
+  3.3 V, isolation and level at fast_hot sample 3, and the loop bench at tt. With 1e10 ohm every one of them
+  converges. The loop bench's signal margin at tt is then 47.34 deg against 47.35 deg with Sparse, and
+  1e9 ohm moves it to 47.23 deg, so the shunt stays at 1e10 ohm.
 
 ## Model
 
