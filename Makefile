@@ -34,13 +34,17 @@ gds:
 		test -s build/gds/$$block.gds || { echo "layout of $$block failed (build/gds/$$block.log)"; exit 1; }; \
 	done
 
-# The netlists that the sign-off simulates: Magic's extraction with each MOS's fingers joined
+# The netlists that the sign-off simulates: Magic's extraction with each MOS's fingers joined. The
+# core, which holds the RF input, the LO at the quad and the path between them, keeps every coupling;
+# the other blocks move couplings under 0.3 fF to ground.
+COUPLED := mixer_core
 layout: gds
 	rm -rf build/joined && mkdir -p build/joined
 	$(SIGNOFF) extract signoff/mixer_core.toml -D extraction= > build/gds/extract.log 2>&1 || \
 		{ echo "extraction failed (build/gds/extract.log)"; exit 1; }
 	for block in $(DRAWN); do \
-		tclsh layout/fingers.tcl build/extracted/$$block.spice build/joined/$$block.spice || exit 1; \
+		threshold=$$(echo " $(COUPLED) " | grep -q " $$block " || echo 0.3e-15); \
+		tclsh layout/fingers.tcl build/extracted/$$block.spice build/joined/$$block.spice $$threshold || exit 1; \
 	done
 
 # The committed pictures of the layouts, one a drawn block

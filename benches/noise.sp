@@ -26,9 +26,6 @@ rsrcf srcf rff 50 noisy=0
 rloadf if_outf 0 1k
 cloadf if_outf 0 2p
 
-* The sign-off's options select KLU, which breaks .noise, so this deck keeps Sparse.
-.options sparse
-
 .tran 1p 40n 30n 2p
 .save v(if_out) v(rf) v(rfs)
 

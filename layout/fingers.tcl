@@ -1,11 +1,13 @@
 # Joins the fingers of each MOS in a netlist that the sign-off extracted, and drops MOS and HBT
 # dummies whose terminals are all on one net. Magic writes every finger as a MOS of its own, which made each chain
 # run six to nine times slower; the joined device keeps the layout's junction areas and perimeters.
-# Usage: tclsh layout/fingers.tcl EXTRACTED JOINED
+# A coupling capacitor under THRESHOLD farads, if one is given, is moved to ground at both of its ends,
+# which keeps each net's total.
+# Usage: tclsh layout/fingers.tcl EXTRACTED JOINED ?THRESHOLD?
 
-lassign $argv source target
-if {$source eq "" || $target eq ""} {
-    puts stderr "usage: tclsh layout/fingers.tcl EXTRACTED JOINED"
+lassign $argv source target threshold
+if {$source eq "" || $target eq "" || ($threshold ne "" && ![string is double -strict $threshold])} {
+    puts stderr "usage: tclsh layout/fingers.tcl EXTRACTED JOINED ?THRESHOLD?"
     exit 2
 }
 
@@ -32,8 +34,18 @@ set output {}
 set devices [dict create]
 set fingers 0
 set dropped 0
+set grounded 0
 foreach line $lines {
     set fields [regexp -all -inline {\S+} $line]
+    if {$threshold ne "" && [regexp -nocase {^cw} [lindex $fields 0]]} {
+        lassign $fields name first second text
+        set coupling [expr {$first ni {vss 0} && $second ni {vss 0}}]
+        if {$coupling && [value $text] < $threshold} {
+            lappend output [list text "${name}a $first vss $text"] [list text "${name}b $second vss $text"]
+            incr grounded
+            continue
+        }
+    }
     set model [string tolower [lindex $fields 5]]
     set instance [string match -nocase x* [lindex $fields 0]]
     lassign $fields name drain gate source bulk
@@ -99,4 +111,4 @@ foreach entry $output {
     }
 }
 close $handle
-puts "$target: $fingers fingers joined into [dict size $devices] MOS, $dropped shorted dummies dropped"
+puts "$target: $fingers fingers joined into [dict size $devices] MOS, $dropped shorted dummies dropped, $grounded couplings grounded"

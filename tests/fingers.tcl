@@ -3,10 +3,10 @@ package require fileutil
 set fingerScratch [file join [fileutil::tempdir] fingers-tests-[pid]]
 file mkdir $fingerScratch
 
-proc join_fingers {name} {
+proc join_fingers {name args} {
     global root fingerScratch
     set target [file join $fingerScratch $name]
-    exec tclsh [file join $root layout fingers.tcl] [file join $root tests cases $name] $target
+    exec tclsh [file join $root layout fingers.tcl] [file join $root tests cases $name] $target {*}$args
     return [slurp $target]
 }
 
@@ -29,6 +29,14 @@ test "fingers: shorted dummies go, other lines stay" {
     foreach kept {"X3 out vdd vdd vdd sg13_hv_pmos" "X6 out in vss vss npn13g2" "Cw0 out vss" ".ends block"} {
         expect {[string first $kept $text] >= 0} "lost: $kept"
     }
+}
+
+test "fingers: a small coupling goes to ground at both ends, a large one stays" {
+    set text [join_fingers fingers.spice 1e-15]
+    foreach kept {"Cw1a in vss 5e-16" "Cw1b out vss 5e-16" "Cw2 in out 2e-15" "Cw0 out vss 1.5e-15"} {
+        expect {[string first $kept $text] >= 0} "lost: $kept"
+    }
+    expect {[string first "Cw1 in out" $text] < 0} "the small coupling stayed"
 }
 
 test "fingers: an unread value fails" {

@@ -379,16 +379,13 @@ are on that amplifier.
   drops dummies whose terminals are all on one net. The sign-off simulates those netlists (its `extracted`
   key), with every wiring capacitor kept. A run then took about 110 s alone, 190 s with eight at once.
 - **The 1,733 wiring capacitors set most of the rest.** A shortened conversion deck (8 ns, tt, 27 C, 3.3 V)
-  took 32 s with them and 13 s without. With KLU in place of Sparse it took 10.8 s with every capacitor kept
-  and gave the same gain to seven digits. The sign-off's options select KLU, and the noise deck, which KLU
-  breaks, selects Sparse for itself.
-- **Under KLU the operating point failed at slow_cold, 125 C, 3.0 V** in the drawn configuration's s11 run
-  ("timestep too small"), where Sparse converges. KLU has no absolute pivot tolerance. A 1e12 ohm shunt on
-  every node (rshunt) let that run converge with S11 -13.0465 dB, as Sparse gives, but a full sign-off
-  (`make signoff`) still lost five runs to the operating point: conversion and if_path at slow_cold, 125 C,
-  3.3 V, isolation and level at fast_hot sample 3, and the loop bench at tt. With 1e10 ohm every one of them
-  converges. The loop bench's signal margin at tt is then 47.34 deg against 47.35 deg with Sparse, and
-  1e9 ohm moves it to 47.23 deg, so the shunt stays at 1e10 ohm.
+  took 32 s with them and 13 s without. KLU in place of Sparse took it to 10.8 s with every capacitor kept,
+  but in full sign-off runs (`make signoff`) KLU lost one to five runs to the operating point ("timestep too
+  small"), at points that moved with the shunt we added to help it (1e12 and 1e10 ohm on every node), and a
+  sweep of its options over 25 of those decks found none that converged at all of them. We went back to
+  Sparse. In every block but the core, a coupling capacitor under 0.3 fF now moves to ground at both of its
+  ends, which keeps each net's total (layout/fingers.tcl, from `make layout`). The deck then takes 11.2 s.
+  The core keeps every coupling, since it holds the RF input, the LO at the quad and the path between them.
 
 ## Model
 
