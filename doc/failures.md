@@ -381,9 +381,9 @@ are on that amplifier.
 - **The 1,733 wiring capacitors set most of the rest.** A shortened conversion deck (8 ns, tt, 27 C, 3.3 V)
   took 32 s with them and 13 s without. KLU in place of Sparse took it to 10.8 s with every capacitor kept,
   but in full sign-off runs (`make signoff`) KLU lost one to five runs to the operating point ("timestep too
-  small"), at points that moved with the shunt we added to help it (1e12 and 1e10 ohm on every node), and a
-  sweep of its options over 25 of those decks found none that converged at all of them. We went back to
-  Sparse. In every block but the core, a coupling capacitor under 0.3 fF now moves to ground at both of its
+  small"), at points that moved with the shunt we added to help it (1e12 and 1e10 ohm on every node). Four
+  sets of its options (either shunt, more iterations, more stepping), each run over the operating points of
+  25 of those decks, left four or more of them unsolved. We went back to Sparse. In every block but the core, a coupling capacitor under 0.3 fF now moves to ground at both of its
   ends, which keeps each net's total (layout/fingers.tcl, from `make layout`). The deck then takes 11.2 s.
   The core keeps every coupling, since it holds the RF input, the LO at the quad and the path between them.
 
