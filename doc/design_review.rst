@@ -223,8 +223,8 @@ The plan of the drawn core was reviewed once more before drawing.
      - As C2.
 
 The review of the drawn core and the model (E) and the review of the plan for linearity and drawing (F) found
-the cases below. E2 to E5, F1, F3 and F5 are worked here. E1, E6 and E7, F2 and F4 are still open: they follow
-with the noise figure and with the drawing of every block. Each "shown by" names its run; "sign-off run" is
+the cases below. E2 to E5, F1, F3 and F5 are worked here. F4 follows with the noise figure, and E1, E6, E7
+and F2 with the drawing of every block, in the tables after this one. Each "shown by" names its run; "sign-off run" is
 ``signoff run signoff/mixer.toml -j 8`` as .ci/run calls it on a clean clone.
 
 .. list-table::
@@ -403,3 +403,57 @@ blocks schematics); "sandbox" marks a copy of a bench's deck run on its own.
      - Not closed. Sign-off run: iip3_error +0.10, +2.67 and +1.21 dB and iip3_error_upper +2.21, +5.24
        and +3.11 dB at tt, slow_cold and fast_hot, both listed: the amplifier's own products, which the
        model does not hold, set the transistors' figures at -20 dBm, most of all at slow_cold.
+
+The drawing of every block closes E1, E6, E7 and F2. "Sign-off run" is ``make signoff`` on the finished tree
+with every block extracted (Magic's extraction, MOS fingers joined, couplings under 0.3 fF moved to ground
+outside the core, doc/layout.md).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - #
+     - severity
+     - failing case
+     - fix as built
+     - shown by
+   * - E1
+     - high
+     - The quad was drawn Q1 Q3 over Q4 Q2 with each device's units side by side, which cancels a vertical
+       gradient only.
+     - Top row Q1 Q2 Q3 Q4, bottom row Q4 Q3 Q2 Q1, a dummy at each row end. The emitters group by half rows
+       and A and B cross at the centre as before. The collectors pair by column, ifp outside and ifn inside.
+       The bases form a checkerboard with a near and a far bus below each row, lop_q fed from the right and
+       lon_q from the left as mirror images, lop_q's trunk 0.8 um further out so both reach every base over
+       the same length. Q6 and Q7 interleaved Q6 Q7 Q7 Q6 Q6 Q7 Q7 Q6. The script prints each matched
+       device's centroid.
+     - Centroid table (doc/layout.md): Q1 to Q4 all at (124.950, 68.500) um, Q6 and Q7 both at
+       (137.550, 44.000) um. The layout fault, the collector risers sent to the wrong buses, is caught by
+       LVS.
+   * - E6
+     - low
+     - The drawn configuration's S11 row could not be judged while four blocks were schematics.
+     - lo_buffer, rail, if_amp and bias drawn (layout/NAME.tcl), each with its matching and centroid lines;
+       signoff/cells.toml gives all five their layout keys, and the routes between blocks are estimated in
+       comet_mixer.spice.
+     - Sign-off run: all five DRC clean and LVS matched; mixer_core:spec:s11 met at every point, worst
+       -13.05 dB at slow_cold, 125 C, 3.0 V; the row's pending entry is removed.
+   * - E7
+     - medium
+     - Q6 and Q7 were each one Nx=4 instance with one mismatch draw, so the gain spanned 18.93 to 20.95 dB over
+       10 samples at tt (sigma 0.60 dB).
+     - Q5, Q6 and Q7 are four Nx=1 units each, drawn unit by unit, each on an emitter resistor of its own (a
+       quarter of R1 or Re). The sign-off merges parallel units into one nx=4 device, so separate emitters
+       keep them apart, and each unit's emitter net is labelled so that the extracted units keep their
+       names. The benches' probes sum the units. Project row gain_sigma, at most 0.3 dB.
+     - Sign-off run: gain_sigma 0.223 dB at tt, the gain 21.54 to 22.20 dB over the 10 samples; 0.142 dB with
+       every block a schematic (``signoff sim signoff/mixer.toml conversion --corner tt --samples 10``).
+   * - F2
+     - high
+     - Both planted circuit faults edited cells/bias.spice only, so with the bias drawn neither would move a
+       row.
+     - Each is a slip drawn in layout/bias.tcl with its schematic line edited to match: the start-up
+       pull-up's gate strap on vdd, and the injection NMOS drawn with twenty fingers instead of two. Both
+       faults build with ``make layout``.
+     - Sign-off run: both caught (startup and p1db rows); the patched layouts pass LVS. A tt run of the
+       startup bench with the pull-up fault gives -31.4 dB against 15 dB.

@@ -204,4 +204,21 @@ amplifier the extra capacitance on shift_out and the fold nodes moves the flatne
 ## Sign-off
 
 `signoff run signoff/mixer_core.toml` checks DRC (the kit's KLayout deck), LVS and extraction of all five
-blocks, catches the layout fault, and judges S11 on the whole chain with every block extracted.
+blocks, catches the layout fault, and judges S11 on the whole chain with every block extracted. In the
+`make signoff` run of this tree every block was DRC clean and LVS matched, and S11 was met at every point:
+
+| corner | -40 C | 27 C | 125 C |
+|---|---|---|---|
+| tt | -14.73 dB | -15.06 dB | -14.37 dB |
+| slow_cold | -14.82 dB | -14.40 dB | -13.05 dB |
+| fast_hot | -13.67 dB | -14.69 dB | -15.17 dB |
+
+Each figure holds at both 3.0 and 3.6 V within 0.01 dB. The limit is -10 dB.
+
+The sign-off simulates build/joined/NAME.spice, which `make layout` writes from the sign-off's own extraction
+(`signoff extract signoff/mixer_core.toml -D extraction=`) with layout/fingers.tcl. Magic writes every MOS
+finger as a device of its own, which made each chain run six to nine times as long, so the script joins the
+fingers of each device into one MOS with the layout's junction areas and drops dummies shorted on one net. In
+every block but the core it also moves coupling capacitors under 0.3 fF to ground at both ends, which keeps
+each net's total. The core keeps every coupling, because it holds the RF input, the LO at the quad and the
+path between them. The wiring tables above are read from Magic's extraction before this step.

@@ -31,7 +31,7 @@ so that level must track Vbe with a flat offset (see Bias).
 The quad and LO loads hang from a 2.6 V rail rather than from vdd. With the loads on vdd, the 0.6 V supply
 range would move every quad collector by 0.6 V, which this window cannot take. The sg13_hv MOS devices take
 the rest of vdd: the injection sources, the rail's pass device, the bias mirrors and the IF amplifier. The
-highest Vce of any npn13G2 is 1.420 V (vce bench, slow_cold, 125 C, 3.6 V, RF at -16 dBm, extracted core).
+highest Vce of any npn13G2 is 1.423 V (vce bench, slow_cold, 125 C, 3.6 V, RF at -16 dBm, extracted chain).
 
 ## Bias
 
@@ -39,10 +39,10 @@ The article does not describe its bias network. Ours is a constant-gm PTAT core,
 unit and an 8x npn13G2 across an rppd resistor, 10 uA a branch at 27 C, and cascoded sg13_hv PMOS mirrors.
 A weak PMOS pull-up (below 1 uA) kicks the core out of its zero-current state, and the core's own NMOS
 mirror then shuts the kick off. The startup row shows the chain converting after a 10 us supply ramp
-(20.99 dB worst, fast_hot, extracted core).
+(21.13 dB worst, fast_hot, extracted chain).
 
 The signal path runs on PTAT currents, so gm holds over temperature. Q5 carries 0.417 mA at slow_cold, -40 C,
-0.592 mA at tt, 27 C and 0.871 mA at fast_hot, 125 C (conversion bench, each corner's own supply, extracted
+0.592 mA at tt, 27 C and 0.872 mA at fast_hot, 125 C (conversion bench, each corner's own supply, extracted
 core). A Vbe-over-rppd CTAT current, held by a local loop, is added to PTAT units to give a temperature-flat
 current. That flat current sets vref (1.30 V), the level shifts and the IF output level.
 
@@ -78,7 +78,7 @@ The article does not name its resistor types. We use two of the kit's.
 The original feeds part of the input stage's DC current from two diode-connected transistors, Q8 and Q9, so
 the quad's current can drop and its loads Rx and Ry can grow (Section 2). We inject with sg13_hv PMOS on
 vdd, mirrored from the bias's 12.5 uA, three copies a side. That gives 38 uA into each of A and B, 6% of the
-branch (37.5 uA at tt, 27 C, 3.6 V, vce bench, extracted core). PMOS sources need no HBT headroom, which the
+branch (37.5 uA at tt, 27 C, 3.6 V, vce bench, extracted chain). PMOS sources need no HBT headroom, which the
 window above has already spent.
 
 The injection is kept small because the class-AB input branch dips at large signal, and the review of the
@@ -125,34 +125,34 @@ original's LO level), with on-chip 1 pF DC blocks and 50 ohm rsil terminations t
 loaded npn13G2 pair with about 200 ohm rppd loads on the rail and a 1.5 mA PTAT tail limits the LO and feeds
 the quad bases through 1 pF MIMs. The bases are biased from vqb through 2 kohm of rppd.
 
-The drive at the quad bases is PTAT so the switching stays alike cold and hot. It is 0.178 V peak
-differential at slow_cold, -40 C, 0.250 V at tt, 27 C and 0.348 V at fast_hot, 125 C (conversion bench,
-each corner's own supply, extracted core). 0.178 V is about 9 VT, and an ideal tanh pair at that drive loses about 0.2 dB
+The drive at the quad bases is PTAT so the switching stays alike cold and hot. It is 0.173 V peak
+differential at slow_cold, -40 C, 0.243 V at tt, 27 C and 0.337 V at fast_hot, 125 C (conversion bench,
+each corner's own supply, extracted chain). 0.173 V is about 9 VT, and an ideal tanh pair at that drive loses about 0.2 dB
 against a square LO.
 
 ## Figures
 
 The original's figures are the article's measurements (Section 3, LO -9 dBm, IF 100 MHz). Ours come from
-one run of `make signoff` (`signoff run signoff/mixer.toml`), in which mixer_core is simulated from its
-extracted layout (capacitance only) and the bias, rail, LO buffer and IF amplifier are schematics. The
-sign-off table labels these figures "schematic", because not every block is extracted. P1dB and IIP3 come
+one run of `make signoff` (`signoff run signoff/mixer.toml`), in which every block is simulated from its
+extracted layout (capacitance only, MOS fingers joined, couplings under 0.3 fF moved to ground outside the
+core) and only the routes between blocks are estimates. P1dB and IIP3 come
 from the Verilog-A model that the same run fitted at each corner with its model bench, which also runs the
 transistor chain with two tones.
 
 | figure | original, 0.8 um SiGe | comet-mixer | bench and point |
 |---|---|---|---|
 | RF and IF | 5.7 GHz to 100 MHz (also 2.4 and 5.2 GHz) | 5.8 GHz to 100 MHz | |
-| conversion gain | 25 dB at 5.7 GHz | 21.76 dB, 20.24 to 22.95 dB over all points | conversion, tt, 27 C, 3.3 V, and the gain row |
-| S11 | below -18 dB, DC to 20 GHz | -15.56 dB (highest over 5.0 to 6.5 GHz), -13.31 dB at the worst point | s11, tt, 27 C, and slow_cold, 125 C, 3.0 V |
-| input P1dB | -14 dBm | -10.3 dBm, -12.3 dBm at the worst corner (model) | model, tt and slow_cold |
-| IIP3 | -6 dBm | -2.4 dBm, -4.1 dBm at the worst corner (model); -2.9 and -5.9 dBm on the transistors | model, tt and slow_cold, two tones of -30 dBm, worse product |
-| SSB noise figure | not given | 15.7 dB (estimate), 14.6 to 17.1 dB over corners | noise, tt, 27 C, 3.3 V, quad frozen in each state |
-| LO-RF isolation | 47 dB at 5.7 GHz | 68.8 dB, 67.2 dB at the worst corner | isolation, worst of 10 mismatch samples, tt and fast_hot |
+| conversion gain | 25 dB at 5.7 GHz | 21.86 dB, 20.45 to 22.99 dB over all points | conversion, tt, 27 C, 3.3 V, and the gain row |
+| S11 | below -18 dB, DC to 20 GHz | -15.06 dB (highest over 5.0 to 6.5 GHz), -13.05 dB at the worst point | s11, tt, 27 C, and slow_cold, 125 C, 3.0 V |
+| input P1dB | -14 dBm | -9.8 dBm, -11.8 dBm at the worst corner (model) | model, tt and slow_cold |
+| IIP3 | -6 dBm | -2.7 dBm, -4.2 dBm at the worst corner (model); -2.9 and -5.8 dBm on the transistors | model, tt and slow_cold, two tones of -30 dBm, worse product |
+| SSB noise figure | not given | 15.8 dB (estimate), 14.7 to 17.1 dB over corners | noise, tt, 27 C, 3.3 V, quad frozen in each state |
+| LO-RF isolation | 47 dB at 5.7 GHz | 69.2 dB, 67.5 dB at the worst corner | isolation, worst of 10 mismatch samples, tt and fast_hot |
 | supply | 3.3 V | 3.0 to 3.6 V | |
-| power | not given | 31.7 mW | power, tt, 27 C, 3.3 V, LO on, RF off |
+| power | not given | 31.6 mW | power, tt, 27 C, 3.3 V, LO on, RF off |
 | LO level | -9 dBm | -9 dBm (-12 dBm a side) | |
 
-The gain falls by 1.8 dB from -40 to 125 C at each corner (3.3 V), and moves by up to 0.31 dB with the
+The gain falls by 1.7 dB from -40 to 125 C at each corner (3.3 V), and moves by up to 0.36 dB with the
 supply, most at 125 C (doc/gain_temperature.png). Our P1dB is set by the IF amplifier's output swing, not by the input
 stage. The IIP3 rows read two tones of -30 dBm at 5.80 and 5.82 GHz, where the products grow as a cubic's,
 and take the worse of the two products. At slow_cold the transistor chain's figure is lower than the
@@ -162,4 +162,4 @@ The gap in gain is not split here, because the article gives neither its load re
 amplifier's gain. Ours follows from R_L of about 1 kohm on the 2.6 V rail and a 0 dB IF amplifier. Our S11
 is set mostly by the shunt capacitance at the pad, the DC block's bottom plate and the diode branch
 (doc/failures.md). Its curves over frequency are in doc/s11_frequency.png. The noise estimate is led by the
-input stage's Q7 and Q6, then the IF amplifier's fold PMOS.
+IF amplifier's fold PMOS, then the units of the input stage's Q7.
