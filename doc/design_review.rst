@@ -455,5 +455,5 @@ outside the core, doc/layout.md).
      - Each is a slip drawn in layout/bias.tcl with its schematic line edited to match: the start-up
        pull-up's gate strap on vdd, and the injection NMOS drawn with twenty fingers instead of two. Both
        faults build with ``make layout``.
-     - Sign-off run: both caught (startup and p1db rows); the patched layouts pass LVS. A tt run of the
-       startup bench with the pull-up fault gives -31.4 dB against 15 dB.
+     - .ci/run on a clean clone: both caught (startup and p1db rows, the faults check 648 s); the patched
+       layouts pass LVS. A tt run of the startup bench with the pull-up fault gives -31.4 dB against 15 dB.

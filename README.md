@@ -121,7 +121,8 @@ tt, 27 C (0.239 dB), so it does.
 `make signoff` runs the model bench too, which takes 8 to 11 minutes a corner on at most two cores with every
 block extracted (it prints its own minutes).
 `.ci/run` runs the tests, builds the layout and the model, runs `signoff run` on every configuration in
-signoff/, prints the open items and its elapsed minutes. The IP holds no logic, so there is no logic bench, no Verilog and no
+signoff/, prints the open items and its elapsed minutes: 45 on a clean clone with every block extracted,
+over the 30 that CI aims at (listed as ci_minutes). The IP holds no logic, so there is no logic bench, no Verilog and no
 OpenROAD flow.
 
 ## Layout of the repository
