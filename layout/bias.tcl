@@ -186,8 +186,7 @@ proc mos_row {x base devices {wells 0} {sdExtra {}} {tapLeft {}}} {
             set high [expr {$gateY + 1.8}]
             set ringLeft [expr {$x - 2.6}]
             set ringRight [expr {$x + $span + 2.6}]
-            rect nwell [expr {$ringLeft - 0.6}] [expr {$low - 0.6}] [expr {$ringRight + 0.6}] [expr {$high + 0.6}]
-            ring n $ringLeft $low $ringRight $high
+            well_ring $ringLeft $low $ringRight $high 0.6
             lappend sdPins [list $source [expr {$ringLeft + 0.4}] [expr {$low + 0.4}] 1]
         }
         set x [expr {$x + $span + $gap}]
@@ -461,8 +460,7 @@ foreach row $pmosRows {
 centroid Pcore1 [concat [dict get $centres XPcore1a] [dict get $centres XPcore1b]]
 centroid Pcore2 [concat [dict get $centres XPcore2a] [dict get $centres XPcore2b]]
 set wellHigh [expr {$cursor + 1.0}]
-rect nwell [expr {$ringX - 0.6}] [expr {$wellLow - 0.6}] [expr {$wellRight + 0.6}] [expr {$wellHigh + 0.6}]
-ring n $ringX $wellLow $wellRight $wellHigh
+well_ring $ringX $wellLow $wellRight $wellHigh 0.6
 
 # FOLLOWERS
 # Each follower PMOS and its replica in an n-well of its own, the tap ring on its source

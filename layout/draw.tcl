@@ -123,6 +123,12 @@ proc ring {kind x1 y1 x2 y2 {width 0.8}} {
     tap $kind [expr {$x2 - $width}] $y1 $x2 $y2
 }
 
+# n-well tap ring with the well drawn margin um beyond it
+proc well_ring {x1 y1 x2 y2 margin} {
+    rect nwell [expr {$x1 - $margin}] [expr {$y1 - $margin}] [expr {$x2 + $margin}] [expr {$y2 + $margin}]
+    ring n $x1 $y1 $x2 $y2
+}
+
 proc pin {name layer x y} {
     box $x $y $x $y
     label $name c $layer

@@ -273,10 +273,8 @@ set injectionLeft [expr {$centre - 4 * $injectionPitch}]
 set injectionRight [expr {$centre + 4 * $injectionPitch}]
 set vddY [expr {$injectionY - 4.5}]
 set iinjY [expr {$injectionY - 5.5}]
-rect nwell [expr {$injectionLeft - 4.2}] [expr {$injectionY - 4.8}] \
-           [expr {$injectionRight + 4.2}] [expr {$injectionY + 4.8}]
-ring n [expr {$injectionLeft - 3.8}] [expr {$injectionY - 4.4}] \
-       [expr {$injectionRight + 3.8}] [expr {$injectionY + 4.4}]
+well_ring [expr {$injectionLeft - 3.8}] [expr {$injectionY - 4.4}] \
+          [expr {$injectionRight + 3.8}] [expr {$injectionY + 4.4}] 0.4
 hwire metal4 [expr {$injectionLeft - 3.75}] [expr {$injectionRight + 3.75}] $vddY 0.6
 hwire metal4 [expr {$injectionLeft - 1.5}] [expr {$injectionRight + 1.5}] $iinjY 0.6
 hwire metal4 [expr {$injectionLeft + 3.45}] [expr {$injectionRight - 10.85}] [expr {$injectionY + 4.5}] 0.6

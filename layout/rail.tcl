@@ -24,6 +24,17 @@ proc stub {x y busY} {
     via $x $busY 3 4
 }
 
+# A tap ring's Metal4 supply bus at busY, tied to the ring at both inner edges; returns their x
+proc ringBus {ringBox busY} {
+    set left [expr {[lindex $ringBox 0] + 0.4}]
+    set right [expr {[lindex $ringBox 2] - 0.4}]
+    hwire metal4 $left $right $busY 0.6
+    foreach x [list $left $right] {
+        via $x $busY 1 4
+    }
+    return [list $left $right]
+}
+
 # A dummy MOS has drain, gate and source shorted on Metal1, run to its ring at x
 proc dummyMos {x y halfWidth halfHeight ringX} {
     rect metal1 [expr {$x - $halfWidth}] [expr {$y - $halfHeight}] [expr {$x + $halfWidth}] [expr {$y + $halfHeight}]
@@ -43,12 +54,7 @@ set vddY [expr {$loadY + 3.6}]
 # NMOS RING
 set nmosRing [list [expr {$centre - 17.0}] [expr {$tailY - 7.5}] [expr {$centre + 17.0}] [expr {$inputY + 4.8}]]
 ring p {*}$nmosRing
-set nmosLeft [expr {[lindex $nmosRing 0] + 0.4}]
-set nmosRight [expr {[lindex $nmosRing 2] - 0.4}]
-hwire metal4 $nmosLeft $nmosRight $vssY 0.6
-foreach x [list $nmosLeft $nmosRight] {
-    via $x $vssY 1 4
-}
+lassign [ringBus $nmosRing $vssY] nmosLeft nmosRight
 
 # TAIL MIRROR
 # Dummy, MTAIL, MBIAS, MTAIL, dummy, each a w=4 unit
@@ -95,15 +101,8 @@ hwire metal4 [expr {[unit 1 6] - 1.54}] [expr {[unit 4 6] + 0.35}] $mirrorY 0.6
 # LOAD MIRROR
 # Dummy, MLOAD1, MLOAD2, MLOAD2, MLOAD1, dummy as w=2 halves, above the pair they load
 set loadRing [list [expr {$centre - 17.0}] [expr {$loadY - 4.0}] [expr {$centre + 17.0}] [expr {$loadY + 4.0}]]
-rect nwell [expr {[lindex $loadRing 0] - 0.4}] [expr {[lindex $loadRing 1] - 0.4}] \
-           [expr {[lindex $loadRing 2] + 0.4}] [expr {[lindex $loadRing 3] + 0.4}]
-ring n {*}$loadRing
-set loadLeft [expr {[lindex $loadRing 0] + 0.4}]
-set loadRight [expr {[lindex $loadRing 2] - 0.4}]
-hwire metal4 $loadLeft $loadRight $vddY 0.6
-foreach x [list $loadLeft $loadRight] {
-    via $x $vddY 1 4
-}
+well_ring {*}$loadRing 0.4
+lassign [ringBus $loadRing $vddY] loadLeft loadRight
 
 set loadUnit [device sg13_hv_pmos w 2 l 2 nf 1]
 set points(MLOAD1) {}
@@ -127,9 +126,7 @@ foreach k {0 1 2 3 4 5} role {dummy a b b a dummy} {
 set fingerPitch 0.83
 set stripes 49
 set passRing [list [expr {$centre - 23.5}] [expr {$passY - 5.5}] [expr {$centre + 23.5}] [expr {$passY + 5.5}]]
-rect nwell [expr {[lindex $passRing 0] - 0.4}] [expr {[lindex $passRing 1] - 0.4}] \
-           [expr {[lindex $passRing 2] + 0.4}] [expr {[lindex $passRing 3] + 0.4}]
-ring n {*}$passRing
+well_ring {*}$passRing 0.4
 place [device sg13_hv_pmos w 5 l 0.45 nf 48] $centre $passY
 
 set firstStripe [expr {$centre - 19.92}]
