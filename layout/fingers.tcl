@@ -5,6 +5,8 @@
 # which keeps each net's total.
 # Usage: tclsh layout/fingers.tcl EXTRACTED JOINED ?THRESHOLD?
 
+package require fileutil
+
 lassign $argv source target threshold
 if {$source eq "" || $target eq "" || ($threshold ne "" && ![string is double -strict $threshold])} {
     puts stderr "usage: tclsh layout/fingers.tcl EXTRACTED JOINED ?THRESHOLD?"
@@ -23,9 +25,7 @@ proc value {text} {
     expr {$number * $factor}
 }
 
-set handle [open $source]
-set lines [split [read $handle] \n]
-close $handle
+set lines [split [fileutil::cat $source] \n]
 
 # FINGERS
 # A finger joins the device with the same model, gate, bulk, length, finger width and pair of
@@ -89,7 +89,7 @@ foreach line $lines {
 }
 
 # JOINED NETLIST
-set handle [open $target w]
+set joined {}
 foreach entry $output {
     lassign $entry kind line
     if {$kind eq "device"} {
@@ -101,14 +101,14 @@ foreach entry $output {
                 append extra " $key=$text"
             }
         }
-        puts $handle [format "%s %s %s %s %s %s ad=%.6g as=%.6g pd=%.6g ps=%.6g w=%.6g l=%s ng=%d%s" \
+        lappend joined [format "%s %s %s %s %s %s ad=%.6g as=%.6g pd=%.6g ps=%.6g w=%.6g l=%s ng=%d%s" \
             [dict get $device name] [dict get $device drain] [lindex $line 1] [dict get $device source] \
             [lindex $line 2] [lindex $line 0] [dict get $device ad] [dict get $device as] \
             [dict get $device pd] [dict get $device ps] [dict get $device w] [dict get $parameters l] \
             [dict get $device count] $extra]
     } else {
-        puts $handle $line
+        lappend joined $line
     }
 }
-close $handle
+fileutil::writeFile $target "[join $joined \n]\n"
 puts "$target: $fingers fingers joined into [dict size $devices] MOS, $dropped shorted dummies dropped, $grounded couplings grounded"

@@ -2,6 +2,8 @@
 # (signoff extract signoff/mixer_core.toml NAME writes build/extracted/NAME.spice).
 # Usage: tclsh layout/wiring.tcl build/extracted/NAME.spice NET ...
 
+source [file join [file dirname [info script]] .. benches netlist.tcl]
+
 lassign $argv path
 set nets [lrange $argv 1 end]
 if {$path eq "" || ![llength $nets]} {
@@ -9,16 +11,15 @@ if {$path eq "" || ![llength $nets]} {
     exit 2
 }
 
-set handle [open $path]
 array set total {}
 array set ground {}
 set capacitors 0
-while {[gets $handle line] >= 0} {
-    if {![regexp -nocase {^cw\S*\s+(\S+)\s+(\S+)\s+(\S+)} $line -> first second value]} {
+foreach card [netlist::cards $path] {
+    if {![regexp {^cw\S*\s+(\S+)\s+(\S+)\s+(\S+)} $card -> first second value]} {
         continue
     }
     if {![string is double -strict $value]} {
-        puts stderr "unread capacitor: $line"
+        puts stderr "unread capacitor: $card"
         exit 1
     }
     incr capacitors
@@ -29,7 +30,6 @@ while {[gets $handle line] >= 0} {
         }
     }
 }
-close $handle
 if {!$capacitors} {
     puts stderr "no wiring capacitor in $path"
     exit 1
