@@ -214,9 +214,7 @@ proc row_y {r} {
     global arrayY rowPitch
     expr {$arrayY + $r * $rowPitch}
 }
-set coreRing [list [expr {[column_x 0] - 5.65}] [expr {[row_y 0] - 5.63}] \
-                  [expr {[column_x 10] + 5.65}] [expr {[row_y 9] + 6.08}]]
-ring p {*}$coreRing
+set coreRing [hbt_ring [column_x 0] [row_y 0] [column_x 10] [row_y 9]]
 set ringLow [expr {[lindex $coreRing 1] + 0.4}]
 set ringHigh [expr {[lindex $coreRing 3] - 0.4}]
 
@@ -322,9 +320,7 @@ set singles {
 }
 set singleY [expr {$cursor + 8.0}]
 set count [expr {[llength $singles] / 4}]
-set singleRing [list [expr {[column_x 0] - 5.65}] [expr {$singleY - 5.63}] \
-                    [expr {[column_x [expr {$count - 1}]] + 5.65}] [expr {$singleY + 6.08}]]
-ring p {*}$singleRing
+set singleRing [hbt_ring [column_x 0] $singleY [column_x [expr {$count - 1}]] $singleY]
 set channelPins {}
 set c 0
 foreach {name collector base emitter} $singles {

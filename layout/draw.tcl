@@ -164,6 +164,14 @@ proc dummy_hbt {x y tieY} {
     vwire metal1 $x $y $tieY 0.6
 }
 
+# Substrate tap ring round an array of units whose outer centres span x1 to x2 and rows y1 to y2;
+# returns the ring's box
+proc hbt_ring {x1 y1 x2 y2} {
+    set box [list [expr {$x1 - 5.65}] [expr {$y1 - 5.63}] [expr {$x2 + 5.65}] [expr {$y2 + 6.08}]]
+    ring p {*}$box
+    return $box
+}
+
 # Emitter strap on Metal2 through a group of units
 proc emitters {x1 x2 y} {
     hwire metal2 [expr {$x1 - 0.9}] [expr {$x2 + 0.9}] $y 1.2

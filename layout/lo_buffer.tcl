@@ -24,9 +24,7 @@ proc pairUnit {k} {
     global centre hbtPitch
     expr {$centre + ($k - 2.5) * $hbtPitch}
 }
-set pairRing [list [expr {[pairUnit 0] - 5.65}] [expr {$pairY - 5.63}] \
-                  [expr {[pairUnit 5] + 5.65}] [expr {$pairY + 6.08}]]
-ring p {*}$pairRing
+set pairRing [hbt_ring [pairUnit 0] $pairY [pairUnit 5] $pairY]
 dummy_hbt [pairUnit 0] $pairY [expr {[lindex $pairRing 1] + 0.4}]
 dummy_hbt [pairUnit 5] $pairY [expr {[lindex $pairRing 1] + 0.4}]
 for {set k 1} {$k <= 4} {incr k} {

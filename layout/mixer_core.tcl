@@ -51,9 +51,7 @@ proc inputUnit {i} {
     global inputX hbtPitch
     expr {$inputX + $i * $hbtPitch}
 }
-set inputRing [list [expr {[inputUnit 0] - 5.65}] [expr {$inputY - 5.63}] \
-                   [expr {[inputUnit 13] + 5.65}] [expr {$inputY + 6.08}]]
-ring p {*}$inputRing
+set inputRing [hbt_ring [inputUnit 0] $inputY [inputUnit 13] $inputY]
 set tieLow [expr {[lindex $inputRing 1] + 0.4}]
 
 set inputRoles {dummy q5 q5 q5 q5 q6 q7 q7 q6 q6 q7 q7 q6 dummy}
@@ -153,9 +151,7 @@ proc quadUnit {j} {
     global centre hbtPitch
     expr {$centre + ($j - 2.5) * $hbtPitch}
 }
-set quadRing [list [expr {[quadUnit 0] - 5.65}] [expr {$quadLow - 5.63}] \
-                  [expr {[quadUnit 5] + 5.65}] [expr {$quadHigh + 6.08}]]
-ring p {*}$quadRing
+set quadRing [hbt_ring [quadUnit 0] $quadLow [quadUnit 5] $quadHigh]
 set quadRows [list $quadHigh {q1 q2 q3 q4} $quadLow {q4 q3 q2 q1}]
 foreach {y devices} $quadRows {
     dummy_hbt [quadUnit 0] $y [expr {[lindex $quadRing 1] + 0.4}]
